@@ -21,8 +21,9 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
 
     # write the rf deck on the schematic
-    # The schematic files are included here, never $SIGNOFF_NETLIST, so the
-    # rows hold the schematic core even after the core is drawn.
+    # The schematic files and their estimated wire loads are included here,
+    # never $SIGNOFF_NETLIST, so the rows hold the schematic core even after
+    # the core is drawn.
     text = (ROOT / "benches" / "rf.sp").read_text()
     text, count = re.subn(r"(?m)^\.include\s+(\S+)",
                           lambda match: f".include {(ROOT / 'benches' / match.group(1)).resolve()}",
@@ -30,8 +31,9 @@ def main():
     if count != 2:
         raise MeasurementError(f"rf.sp has {count} .include lines, expected 2")
     title, body = text.split("\n", 1)
+    wires = ROOT / "ip" / "lna_core_wires.spice"
     deck = run / "schematic.sp"
-    deck.write_text(f"{title}\n.include {header}\n{body}")
+    deck.write_text(f"{title}\n.include {header}\n.include {wires}\n{body}")
     check_ports(deck, "boardin", "rfout")
 
     # run ngspice
