@@ -10,8 +10,9 @@ def noise_factor(inoise, resistance=50.0, temperature=290.0):
     """Noise factor F from the input-referred noise of a noiseless source.
 
     inoise is ngspice's inoise_spectrum in V/sqrt(Hz), referred to the source
-    EMF, with the source and load resistors marked noisy=0. It is then the
-    DUT's own noise, and F = 1 + inoise^2 / (4 k T0 Rs).
+    EMF, with a noiseless source and load: the .sp port sources (their z0 is
+    silent in .noise), or resistors marked noisy=0. It is then the DUT's own
+    noise, and F = 1 + inoise^2 / (4 k T0 Rs).
     """
     values = np.asarray(inoise)
     if np.iscomplexobj(values) or values.dtype.kind not in "fiu":

@@ -39,6 +39,24 @@ def test_pad(ngspice, temp, expected):
     assert abs(nf - theory) < 0.01
 
 
+# The rf bench takes .noise through its .sp port sources, whose z0 is the
+# noiseless source and load.
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_thru_ports(ngspice, temp):
+    nf = measure(ngspice, "thru_ports.sp", temp)
+    print(f"thru between port sources at {temp} C: NF {nf:.4f} dB")
+    assert abs(nf) < 0.01
+
+
+@pytest.mark.parametrize("temp, expected", [(16.85, 6.0206), (27, 6.1331)])
+def test_pad_ports(ngspice, temp, expected):
+    nf = measure(ngspice, "pad6_ports.sp", temp)
+    theory = 10 * math.log10(1 + 3 * (temp + 273.15) / 290)
+    print(f"pad between port sources at {temp} C: NF {nf:.4f} dB, theory {theory:.4f} dB")
+    assert abs(nf - expected) < 0.001
+    assert abs(nf - theory) < 0.001
+
+
 def test_formula():
     reference = math.sqrt(4 * 1.380649e-23 * 290 * 50)
     print(f"noise of 50 ohm at 290 K: {reference:.4e} V/sqrt(Hz)")
