@@ -3,8 +3,11 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
 SIM := build/signoff/lna.sim
+CROSSINGS_CONFIG := crossings/lna.toml
+CROSSINGS := ff_hot_1v08 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,rf function,build/crossings/$(corner)/$(bench).log))
 
-.PHONY: all venv table test signoff clean
+.PHONY: all venv table test signoff crossings clean FORCE
 
 all: table
 
@@ -29,6 +32,30 @@ test: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# crossings outside CI
+# Each run goes on after a failed one, so the record is whole, and the target
+# fails at the end if any run did not finish with exit status 0. make -j2
+# runs two benches at a time.
+crossings: $(CROSSING_LOGS)
+	@echo "crossings: figures"
+	@grep -h -E '^(rf|function) ' $^
+	@failed=0; for log in $^; do \
+		grep -q '^crossings: exit 0$$' $$log || { echo "crossings: $$log did not finish"; failed=1; }; \
+	done; exit $$failed
+
+build/crossings/%.log: FORCE venv
+	@mkdir -p $(@D)
+	@echo "crossings: $(notdir $*) at $(patsubst %/,%,$(dir $*))"
+	@start=$$(date +%s); \
+	signoff sim $(CROSSINGS_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+		--samples 0 --out build/crossings/$* > $@ 2>&1; \
+	status=$$?; \
+	echo "crossings: $(notdir $*) at $(patsubst %/,%,$(dir $*)) took $$(( $$(date +%s) - start )) s" >> $@; \
+	echo "crossings: exit $$status" >> $@; \
+	cat $@
+
+FORCE:
 
 clean:
 	rm -rf build
