@@ -34,14 +34,16 @@ signoff: venv
 	signoff run $(CONFIG)
 
 # crossings outside CI
-# Each run goes on after a failed one, so the record is whole, and the target
-# fails at the end if any run did not finish with exit status 0. make -j2
-# runs two benches at a time.
+# signoff sim exits non-zero on a missed row as well as on a failed run. Every
+# run still goes ahead, so the record is whole, and the target fails at the end
+# naming each such run. make -j2 runs two benches at a time.
 crossings: $(CROSSING_LOGS)
 	@echo "crossings: figures"
 	@grep -h -E '^(rf|function) ' $^
 	@failed=0; for log in $^; do \
-		grep -q '^crossings: exit 0$$' $$log || { echo "crossings: $$log did not finish"; failed=1; }; \
+		status=$$(sed -n 's/^crossings: exit //p' $$log); \
+		if [ -z "$$status" ]; then echo "crossings: $$log did not finish"; failed=1; \
+		elif [ "$$status" != 0 ]; then echo "crossings: $$log exit $$status (missed row or failed run)"; failed=1; fi; \
 	done; exit $$failed
 
 build/crossings/%.log: FORCE venv
