@@ -65,6 +65,7 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a
 | `make` | builds the Python environment, runs the rf, rf_schematic and function benches at tt and prints the table |
 | `make test` | runs the measurement tests on real ngspice decks |
 | `make signoff` | runs `signoff run signoff/lna.toml`, every bench at every corner |
+| `make crossings` | runs the rf and function benches at the crossings of the supply and temperature ranges that CI does not run (about 7 minutes with `-j2`) |
 
 `.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib and pytest), calls `make test`, then runs `signoff run` on each configuration in `signoff/` and prints the open items.
 
@@ -89,4 +90,5 @@ NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-re
 | `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements |
 | `tests/` | measurement tests, their decks in `tests/cases/`, the planted fault in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `crossings/` | configuration of the crossings, which includes the sign-off configuration and adds corners |
+| `doc/` | design review table, design failures and the record of the crossings |
