@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
 SIM := build/signoff/lna.sim
 
-.PHONY: all venv table test signoff clean
+.PHONY: all venv table test signoff layout clean
 
 all: table
 
@@ -29,6 +29,10 @@ test: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# drawn core
+layout:
+	$(PYTHON_EXE) layout/lna_core.py
 
 clean:
 	rm -rf build
