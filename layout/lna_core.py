@@ -76,6 +76,9 @@ RING_X = 9.3
 RING_Y = 20.8
 RING_W = 0.5
 MIRROR_Y = 17.3
+IBIAS_X = (15.0, 16.0)
+IBIAS_BOTTOM = -72.0
+GATE_X = (12.5, 14.5)
 
 
 def nm(value):
@@ -312,8 +315,9 @@ def gate_spine(frame):
     via_array(frame, "Via3", -SPINE, y0, SPINE, y1)
     for y in zones:
         via_array(frame, "Via2", -SPINE, y - GATE_M2, SPINE, y + GATE_M2)
-    frame.box("Metal3", SPINE, -FEED, TANK_X[1] + 1.0, FEED)
-    frame.box("Metal4", SPINE, -FEED, TANK_X[1] + 1.0, FEED)
+    frame.box("Metal3", SPINE, -FEED, GATE_X[1], FEED)
+    frame.box("Metal4", SPINE, -FEED, GATE_X[1], FEED)
+    via_array(frame, "Via3", SPINE, -FEED, GATE_X[1], FEED)
 
 
 # collectors, ties, mirror
@@ -375,9 +379,9 @@ def mirror(cell):
         frame = Frame(cell, 0, -MIRROR_Y if flip else MIRROR_Y, flip)
         bottom = mirror_finger(frame, RING_Y - MIRROR_Y + 0.1)
         frame.box("Metal1", 0, bottom, 1.0, bottom + 0.4)
-        frame.box("Metal2", 0, bottom, 16.0, bottom + 0.4)
+        frame.box("Metal2", 0, bottom, IBIAS_X[1], bottom + 0.4)
         via_array(frame, "Via1", 0, bottom, 1.0, bottom + 0.4)
-    Frame(cell).box("Metal2", 15.0, -MIRROR_Y, 16.0, MIRROR_Y)
+    Frame(cell).box("Metal2", IBIAS_X[0], IBIAS_BOTTOM, IBIAS_X[1], MIRROR_Y)
 
 
 def input_stage(cell):
@@ -395,18 +399,282 @@ def input_stage(cell):
     mirror(cell)
 
 
+
+
+# kit PCells
+
+def kit():
+    """Load IHP's PCell library into klayout.db."""
+    folder = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[:0] = [folder, folder + "/pycell4klayout-api/source/python"]
+    sys.modules["pya"] = db
+    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+
+def pcell(cell, name, params, x, y):
+    """One kit device with its origin at (x, y)."""
+    device = cell.layout().create_cell(name, "SG13_dev", params)
+    cell.insert(db.CellInstArray(device.cell_index(), db.Trans(nm(x), nm(y))))
+    return device
+
+
+def cmim(cell, side, x, y):
+    """A square cap_cmim with its MIM's lower left corner at (x, y). Returns its top plate's box.
+
+    The PCell's TopMetal1 is not always the MIM grown by 0.02 um (a 32 um cap's stops 0.25 um short), so the
+    landings use the plate as drawn.
+    """
+    device = pcell(cell, "cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    plate = device.dbbox_per_layer(cell.layout().layer(LAYERS["TopMetal1"], DRAWING))
+    return (x + plate.left, y + plate.bottom, x + plate.right, y + plate.top)
+
+
+def rppd(cell, width, length, x, y):
+    """An rppd with its body's lower left corner at (x, y); heads below and above."""
+    pcell(cell, "rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+
+
+def landing(frame, plate, x0, y0, x1, y1):
+    """TopVia2 from a TopMetal2 box onto a cap's top plate where they overlap."""
+    left, bottom = max(x0, plate[0]), max(y0, plate[1])
+    right, top = min(x1, plate[2]), min(y1, plate[3])
+    return via_array(frame, "TopVia2", left, bottom, right, top)
+
+
+# passives, MIM lower left corners (um)
+BIG = 70.0
+COLUMNS_X = (-144.0, -72.0, 0.0, 72.0)
+ROW_A_Y, ROW_B_Y = 30.0, 102.0
+MIM_RIM = 0.6             # the PCell's Metal5 beyond its MIM
+RIM_GAP = 72.0 - BIG - 2 * MIM_RIM
+CIN = (36.5, -45.0, -70.0)
+CBIAS = (36.5, 22.0, -110.0)
+CD = (18.0, 40.0, -30.0)
+C2 = (15.5, 40.0, -52.0)
+C1 = (32.0, 66.0, -30.0)
+
+# resistor band and routes
+RDAMP_X = (10.0, 82.0)
+RDAMP_Y = 25.0
+RCG = (-30.0, 14.0)
+RBIG = (17.5, -64.0)
+RBLEED = (103.0, -55.0)
+VDD_BAR = (21.5, 23.5)
+VDD_SIDES = (-150.0, 150.0)
+VDD_TOP = (160.0, 168.0)
+CASCODE_TM2 = (-13.5, -10.9)
+TANK_TM2 = (-4.0, 2.0)
+
+
+def decoupling(cell):
+    """The eight 70 um caps above the core on one Metal5 sheet (VSS), and their top plates' nets."""
+    frame = Frame(cell)
+    plates = {}
+    names = [["Ccg1", "Ccg2", "Cdec3", "Cdec4"], ["Cdec1", "Cdec2", "Cdec5", "Cdec6"]]
+    for row, y in enumerate((ROW_A_Y, ROW_B_Y)):
+        for column, x in enumerate(COLUMNS_X):
+            plates[names[row][column]] = cmim(cell, BIG, x, y)
+            if column:
+                frame.box("Metal5", x - MIM_RIM - RIM_GAP, y - MIM_RIM, x - MIM_RIM, y + BIG + MIM_RIM)
+    left, right = COLUMNS_X[0] - MIM_RIM, COLUMNS_X[-1] + BIG + MIM_RIM
+    frame.box("Metal5", left, ROW_A_Y + BIG + MIM_RIM, right, ROW_B_Y - MIM_RIM)
+
+    # VSS from the tie ring up to the sheet
+    frame.box("Metal1", -8.0, RING_Y, 8.0, RING_Y + 2.2)
+    stack(frame, "Metal1", "Metal5", -8.0, RING_Y + 0.2, 8.0, RING_Y + 2.2)
+    frame.box("Metal5", -8.0, RING_Y + 0.2, 8.0, ROW_A_Y)
+
+    # cascode gate: collector up to Ccg1 and Ccg2
+    x0, x1 = CASCODE_TM2
+    stack(frame, "Metal2", "TopMetal2", x0, 8.0, x1, 15.5)
+    frame.box("TopMetal2", x0, 8.0, x1, 45.0)
+    frame.box("TopMetal2", COLUMNS_X[0] + 4.0, 32.0, x1, 38.0)
+    for name in ("Ccg1", "Ccg2"):
+        landing(frame, plates[name], COLUMNS_X[0] + 4.0, 32.0, x1, 38.0)
+
+    # Rcg from the cascode gate to VDD
+    x, y = RCG
+    rppd(cell, 0.5, 3.8, x, y)
+    frame.box("Metal1", x - 1.0, y - 2.5, x + 1.5, y - 0.13)
+    stack(frame, "Metal1", "TopMetal2", x - 1.0, y - 2.5, x + 1.5, y - 0.5)
+    frame.box("TopMetal2", x - 1.0, y - 2.5, x1, y - 0.5)
+    frame.box("Metal1", x - 1.0, y + 3.8 + 0.13, x + 1.5, y + 6.5)
+    stack(frame, "Metal1", "TopMetal2", x - 1.0, y + 4.5, x + 1.5, y + 6.5)
+    frame.box("TopMetal2", VDD_SIDES[0], y + 4.5, x + 1.5, y + 6.5)
+
+    # damping resistors to Cdec3 and Cdec4, VDD below
+    for x, name in zip(RDAMP_X, ("Cdec3", "Cdec4")):
+        rppd(cell, 20.0, 0.5, x, RDAMP_Y)
+        frame.box("Metal1", x + 0.02, VDD_BAR[0], x + 19.98, RDAMP_Y - 0.13)
+        stack(frame, "Metal1", "TopMetal2", x + 0.5, VDD_BAR[0], x + 19.5, VDD_BAR[1])
+        frame.box("Metal1", x + 0.02, RDAMP_Y + 0.5 + 0.13, x + 19.98, 27.8)
+        stack(frame, "Metal1", "TopMetal2", x + 0.5, 25.8, x + 19.5, 27.8)
+        frame.box("TopMetal2", x + 0.5, 25.8, x + 19.5, 40.0)
+        landing(frame, plates[name], x + 0.5, 25.8, x + 19.5, 40.0)
+
+    # VDD: the upper caps' plates, both sides and the bar under the resistors
+    left, right = VDD_SIDES
+    frame.box("TopMetal2", left, VDD_TOP[0], right, VDD_TOP[1])
+    for name in ("Cdec1", "Cdec2", "Cdec5", "Cdec6"):
+        landing(frame, plates[name], left, VDD_TOP[0], right, VDD_TOP[1])
+    frame.box("TopMetal2", left, RCG[1] + 4.5, left + 4.0, VDD_TOP[1])
+    frame.box("TopMetal2", right - 4.0, VDD_BAR[0], right, VDD_TOP[1])
+    frame.box("TopMetal2", RDAMP_X[0] + 0.5, VDD_BAR[0], right, VDD_BAR[1])
+    frame.label("TopMetal2", "VDD", 0, sum(VDD_TOP) / 2, 2.0)
+
+
+def output_match(cell):
+    """Cd and C1 on the tank, C2 and Rbleed on RFOUT, their VSS joined to the decoupling sheet."""
+    frame = Frame(cell)
+    cd, c2, c1 = (cmim(cell, *cap) for cap in (CD, C2, C1))
+
+    # tank: collector up to TopMetal2, over to C1 and down to Cd
+    stack(frame, "Metal2", "TopMetal2", TANK_X[0] + 0.4, 4.0, TANK_X[1], 12.0)
+    frame.box("TopMetal2", TANK_X[0] + 0.4, TANK_TM2[0], TANK_X[1], 12.0)
+    frame.box("TopMetal2", TANK_X[0] + 0.4, TANK_TM2[0], c1[2] - 2.0, TANK_TM2[1])
+    landing(frame, c1, c1[0], TANK_TM2[0], c1[2] - 2.0, TANK_TM2[1])
+    frame.box("TopMetal2", cd[0] + 2.0, cd[1] + 2.0, cd[2] - 2.0, TANK_TM2[1])
+    landing(frame, cd, cd[0] + 2.0, cd[1] + 2.0, cd[2] - 2.0, TANK_TM2[1])
+
+    # VSS: Cd, C2 and Cbias bottoms, up to the decoupling sheet
+    frame.box("Metal5", c2[0] - MIM_RIM, c2[3], c2[2] + MIM_RIM, cd[1])
+    frame.box("Metal5", cd[2] - 2.0, cd[3], cd[2] + MIM_RIM, ROW_A_Y)
+    frame.box("Metal5", c2[0] - MIM_RIM, CBIAS[2] + CBIAS[0], c2[2] + MIM_RIM, c2[1])
+
+    # RFOUT: C1's bottom plate out to a pad, over to C2's top plate
+    pad = (c1[2] - 10.0, c1[1] - 8.0, c1[2], c1[1] - 3.0)
+    frame.box("Metal5", pad[0], pad[1], c1[2] + MIM_RIM, c1[1])
+    frame.box("TopMetal1", *pad)
+    via_array(frame, "TopVia1", *pad)
+    frame.box("TopMetal2", c2[0] + 2.0, pad[1] - 2.0, pad[2], pad[3])
+    via_array(frame, "TopVia2", *pad)
+    landing(frame, c2, c2[0] + 2.0, pad[1] - 2.0, pad[2], pad[3])
+    frame.label("TopMetal2", "RFOUT", pad[0] - 5.0, pad[1] - 0.5, 2.0)
+
+    # Rbleed from RFOUT to VSS
+    x, y = RBLEED
+    rppd(cell, 0.5, 19.0, x, y)
+    frame.box("Metal1", x - 0.5, y + 19.13, x + 1.0, pad[3] - 0.5)
+    stack(frame, "Metal1", "Metal5", x - 0.5, pad[1] + 2.0, x + 1.0, pad[3] - 0.5)
+    frame.box("Metal5", pad[2], pad[1] + 2.0, x + 1.0, pad[3] - 0.5)
+    frame.box("Metal1", x - 0.5, y - 2.5, x + 1.0, y - 0.13)
+    stack(frame, "Metal1", "Metal5", x - 0.5, y - 2.5, x + 1.0, y - 0.5)
+    frame.box("Metal5", c2[2] - 6.0, y - 2.5, x + 1.0, y - 0.5)
+
+
+def input_match(cell):
+    """Cin from RFIN to the gate, Rbig and Cbias on IBIAS."""
+    frame = Frame(cell)
+    cin, cbias = cmim(cell, *CIN), cmim(cell, *CBIAS)
+
+    # gate feed down and across to Cin's bottom plate
+    x0, x1 = GATE_X
+    for metal in ("Metal3", "Metal4"):
+        frame.box(metal, x0, -46.0, x1, FEED)
+        frame.box(metal, cin[2] - 1.5, -31.0, x1, -29.0)
+    via_array(frame, "Via3", x0, -46.0, x1, -2.0)
+    stack(frame, "Metal3", "Metal5", cin[2] - 1.5, cin[3] - 0.1, cin[2] + 0.5, -29.0)
+
+    # RFIN on Cin's top plate
+    frame.box("TopMetal2", cin[0] + 5.0, cin[3] - 16.0, cin[2] - 5.0, cin[3] - 4.0)
+    landing(frame, cin, cin[0] + 5.0, cin[3] - 16.0, cin[2] - 5.0, cin[3] - 4.0)
+    frame.label("TopMetal2", "RFIN", (cin[0] + cin[2]) / 2, cin[3] - 10.0, 2.0)
+
+    # Rbig: gate above, IBIAS below
+    x, y = RBIG
+    rppd(cell, 0.5, 19.0, x, y)
+    frame.box("Metal1", x - 0.5, y + 19.13, x + 1.5, y + 21.0)
+    stack(frame, "Metal1", "Metal3", x - 0.5, y + 19.2, x + 1.5, y + 21.0)
+    frame.box("Metal3", x0, y + 19.0, x + 1.5, y + 21.0)
+    frame.box("Metal4", x0, y + 19.0, x1, y + 21.0)
+    frame.box("Metal1", IBIAS_X[0], y - 1.6, x + 0.5, y - 0.13)
+    via_array(frame, "Via1", IBIAS_X[0], y - 1.6, IBIAS_X[1], y - 0.13)
+
+    # IBIAS down to Cbias's top plate
+    stack(frame, "Metal2", "TopMetal2", IBIAS_X[0] - 0.5, IBIAS_BOTTOM, IBIAS_X[1] + 1.5, IBIAS_BOTTOM + 4.0)
+    frame.box("TopMetal2", IBIAS_X[0] - 0.5, cbias[3] - 6.0, cbias[0] + 18.0, IBIAS_BOTTOM + 4.0)
+    landing(frame, cbias, IBIAS_X[0] - 0.5, cbias[3] - 6.0, cbias[0] + 18.0, IBIAS_BOTTOM + 4.0)
+    frame.label("Metal2", "IBIAS", sum(IBIAS_X) / 2, -30.0, 0.8)
+
+
+# enable inverter and Moff
+BIAS_X, BIAS_Y = 19.0, 12.5
+INVERTER_X = 23.0
+
+
+def gate_head(frame, x0, x1, y):
+    """A 0.3 um poly bar across x0 to x1 with its top at y, one contact at its middle, Metal1 over it."""
+    frame.box("GatPoly", x0, y - HEAD, x1, y)
+    middle = (x0 + x1) / 2
+    frame.box("Cont", middle - CONT / 2, y - HEAD + CONT_IN_POLY, middle + CONT / 2, y - CONT_IN_POLY)
+    frame.box("Metal1", middle - CONT / 2 - M1_END, y - HEAD + 0.02, middle + CONT / 2 + M1_END, y - 0.02)
+
+
+def enable(cell):
+    """Moff beside the inverter, a substrate tie below both, the inverter's VDD up to Rdamp1's VDD."""
+    frame = Frame(cell)
+    x, y = BIAS_X, BIAS_Y
+
+    # Moff, two 1 um fingers, drain in the middle on IBIAS, sources on VSS
+    pcell(cell, "nmos", {"w": "2u", "l": "0.13u", "ng": "2"}, x, y)
+    gate_head(frame, x + 0.34, x + 0.98, y - GATE_EXTENSION)
+    frame.box("Metal1", x + 0.52, y + 0.2, x + 0.80, y + 0.95)
+    via_array(frame, "Via1", x + 0.47, y + 0.15, x + 0.85, y + 1.0)
+    frame.box("Metal2", IBIAS_X[0], y + 0.15, x + 0.85, y + 1.0)
+    frame.box("Metal1", x + 0.07, y + 1.0, x + 0.23, y + 1.5)
+    frame.box("Metal1", x + 1.09, y + 1.0, x + 1.25, y + 1.5)
+    frame.box("Metal1", x + 0.07, y + 1.2, x + 1.25, y + 1.5)
+    frame.box("Metal1", x + 0.07, y - 1.5, x + 0.23, y)
+
+    # inverter, gates joined, EN head between them
+    xi = INVERTER_X
+    pcell(cell, "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, xi, y)
+    pcell(cell, "pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, xi, y + 3.0)
+    frame.box("GatPoly", xi + 0.34, y + 0.68, xi + 0.47, y + 2.82)
+    frame.box("GatPoly", xi + 0.34, y + 1.55, xi + 0.74, y + 1.85)
+    frame.box("Cont", xi + 0.51, y + 1.62, xi + 0.67, y + 1.78)
+    frame.box("Metal1", xi + 0.46, y + 1.57, xi + 1.3, y + 1.83)
+    via_array(frame, "Via1", xi + 0.95, y + 1.4, xi + 1.35, y + 2.0)
+    frame.box("Metal1", xi + 0.95, y + 1.4, xi + 1.35, y + 2.0)
+    frame.box("Metal2", xi + 0.95, y + 1.4, xi + 4.0, y + 2.0)
+    frame.label("Metal2", "EN", xi + 3.5, y + 1.7, 0.4)
+
+    # ENB from both drains to Moff's gate head
+    frame.box("Metal1", xi + 0.07, y - 0.9, xi + 0.23, y + 4.0)
+    frame.box("Metal1", x + 0.53, y - 0.9, xi + 0.23, y - 0.6)
+    frame.box("Metal1", x + 0.53, y - 0.9, x + 0.79, y - GATE_EXTENSION - 0.02)
+
+    # substrate tie and VSS to the ring
+    tie = (x - 0.2, y - 2.7, xi + 1.2, y - 2.1)
+    frame.box("Activ", *tie)
+    frame.box("pSD", tie[0] - PSD_OVER_ACTIV, tie[1] - PSD_OVER_ACTIV, tie[2] + PSD_OVER_ACTIV, tie[3] + PSD_OVER_ACTIV)
+    frame.cuts("Cont", tie[0] + 0.1, tie[1] + 0.22, tie[2] - 0.1, tie[3] - 0.22, CONT, CONT_SPACE)
+    frame.box("Metal1", RING_X, tie[1], tie[2], y - 1.5)
+    frame.box("Metal1", xi + 0.58, y - 1.5, xi + 0.74, y)
+
+    # pmos well tie and VDD
+    well = (xi + 1.2, y + 3.1, xi + 1.9, y + 3.9)
+    frame.box("NWell", xi - 0.31, y + 2.69, well[2] + 0.4, y + 4.31)
+    frame.box("Activ", *well)
+    frame.cuts("Cont", well[0] + 0.1, well[1] + 0.1, well[2] - 0.1, well[3] - 0.1, CONT, CONT_SPACE)
+    frame.box("Metal1", xi + 0.58, y + 3.7, well[2], y + 4.0)
+    frame.box("Metal1", well[0], well[1], well[2], VDD_BAR[0] + 0.5)
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
+    kit()
     cell = layout.create_cell("lna_core")
     input_stage(cell)
+    decoupling(cell)
+    output_match(cell)
+    input_match(cell)
+    enable(cell)
     top = Frame(cell)
     top.label("TopMetal1", "SRC", 0, 0, 4.0)
-    top.label("Metal3", "GATE", TANK_X[1] + 0.5, 0, 1.0)
-    top.label("Metal2", "TANK", sum(TANK_X) / 2, 0, 2.0)
-    top.label("Metal2", "CASC", sum(CASCODE_X) / 2, 0, 2.0)
+    top.label("Metal2", "TANK", sum(TANK_X) / 2, -4.0, 2.0)
     top.label("Metal1", "VSS", 0, RING_Y + RING_W / 2, 0.4)
-    top.label("Metal2", "IBIAS", 15.5, 0, 0.8)
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
     print(f"lna_core: wrote {GDS.relative_to(ROOT)}")
