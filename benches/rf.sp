@@ -26,9 +26,9 @@ set wr_vecnames
 * operating point
 op
 let m1_id_ma = (-i(vdd) - 100u) * 1000
-let m1_vds = v(xdut.xcore.xstage.xu1.n1) - v(xdut.src)
 echo "m1_id_ma = $&m1_id_ma"
-echo "m1_vds = $&m1_vds"
+* M1's drain has no metal, so the post script finds it among all nodes
+print all > op.txt
 
 * band
 sp lin 21 1.565G 1.585G

@@ -10,11 +10,26 @@ from kabel import MeasurementError
 from kabel.noise import noise_figure
 from kabel.ports import check_ports
 from kabel.rf import grid_index, network, s_db, s_db_at, stability
-from kabel.spice import read_wrdata
+from kabel.spice import read_figures, read_wrdata
 from kabel.worst import worst
 
 CENTRE = 1.575e9
 VECTORS = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
+
+# M1's drain in xu1: its schematic name, and its name on the drawn core, where a label on the diffusion gives it
+DRAINS = ["xdut.xcore.xstage.xu1.n1", "xdut.xcore.xstage_xu1_n1"]
+
+
+def operating_figures(run):
+    """Print M1's drain-source voltage at the operating point."""
+    for drain in DRAINS:
+        try:
+            volts = read_figures(run / "op.txt", [drain, "xdut.src"])
+        except MeasurementError:
+            continue
+        print(f"m1_vds = {volts[drain] - volts['xdut.src']:.4f}")
+        return
+    raise MeasurementError(f"{run / 'op.txt'}: none of {', '.join(DRAINS)}")
 
 
 def band_figures(run):
@@ -53,6 +68,7 @@ def main():
     # check the port order
     check_ports(run / "run.sp", "boardin", "rfout")
 
+    operating_figures(run)
     band_figures(run)
     stability_figures(run)
     noise_figures(run)

@@ -661,12 +661,25 @@ def enable(cell):
     frame.box("Metal1", well[0], well[1], well[2], VDD_BAR[0] + 0.5)
 
 
+def probe_label(cell):
+    """Name one cascode node as the schematic does (xu1's n1), so that benches can probe it on the extracted core.
+
+    The node is uncontacted diffusion with no metal, and the 120 pairs are alike, so extraction would otherwise
+    name it by its place. The label lies on Activ, where Magic reads diffusion labels.
+    """
+    row = row_frames(cell)[ROWS // 2]
+    x = source_columns()[0] + CONTACTED / 2 + GATE_L + CASCODE_GAP / 2
+    px, py = row.at(x, FINGER_W / 2)
+    cell.shapes(cell.layout().layer(LAYERS["Activ"], DRAWING)).insert(db.Text("xstage/xu1/n1", nm(px), nm(py)))
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
     kit()
     cell = layout.create_cell("lna_core")
     input_stage(cell)
+    probe_label(cell)
     decoupling(cell)
     output_match(cell)
     input_match(cell)
