@@ -58,15 +58,15 @@ PAIRS_PER_ROW = 20
 ROWS = 6
 ROW_PITCH = 5.1
 GATE_ZONE = 1.5           # row edge to the shared gate zone's centre line
-SOURCE_STRAP = (-0.5, 1.4)
+SOURCE_STRAP = (-GATE_ZONE, 1.4)   # joins the mirrored row's across the gate zone
 DRAIN_STRAP = (1.64, 2.7)
-GATE_M2 = 0.76            # half width of a gate zone's Metal2
+GATE_M2 = 1.05            # half height of the gate pad under the spine
 GATE_M1 = 1.3             # half width of a gate zone's Metal1
 CASCODE_M2 = 0.66
 CASCODE_M1 = 0.9
 
 # straps
-SPINE = 1.5               # half width of the gate spine, Metal3 and Metal4
+SPINE = 2.5               # half width of the gate spine, Metal3 and Metal4
 FEED = 0.6                # half width of the gate feed line
 PLATE_X = 9.2
 PLATE_Y = 14.0
@@ -235,18 +235,33 @@ def pair_row(frame):
         frame.box("Metal1", x0, high_head + CONT_IN_POLY - M1_END, x1, high_head + CONT_IN_POLY + CONT + M1_END)
 
     # source and drain straps
-    far = right + inner + GATE_L + CONT_TO_GATE + CONT / 2 + COLUMN / 2
-    frame.box("Metal2", -far, SOURCE_STRAP[0], far, SOURCE_STRAP[1])
     frame.box("Metal2", drains[0] - COLUMN / 2, DRAIN_STRAP[0], TANK_X[1], DRAIN_STRAP[1])
 
 
+def source_reach():
+    """Half the length of a source strap, out over the dummies' far columns."""
+    return source_columns()[-1] + CONTACTED / 2 + GATE_L + CONT_TO_GATE + CONT / 2 + COLUMN / 2
+
+
+def source_strap(y):
+    """The source Metal2 of the two rows beside the gate zone at y: one sheet across both rows' sources and the
+    zone, with a hole for the gate's pad under the spine."""
+    reach, hole, height = source_reach(), SPINE + METAL_WIDE_SPACE, GATE_ZONE + SOURCE_STRAP[1]
+    pad = GATE_M2 + METAL_WIDE_SPACE
+    return [(-reach, y - height, -hole, y + height), (hole, y - height, reach, y + height),
+            (-hole, y + pad, hole, y + height), (-hole, y - height, hole, y - pad)]
+
+
 def gate_zone(frame, y):
-    """The gate Metal1 and Metal2 shared by the two rows beside the centre line y."""
+    """The gate Metal1 shared by the two rows beside the centre line y, up to Metal2 under the spine, and the
+    source Metal2 over both."""
     sources = source_columns()
     x0, x1 = sources[0] + 0.04, sources[-1] - 0.04
     frame.box("Metal1", x0, y - GATE_M1, x1, y + GATE_M1)
-    frame.box("Metal2", x0, y - GATE_M2, x1, y + GATE_M2)
-    via_array(frame, "Via1", x0, y - GATE_M2, x1, y + GATE_M2)
+    frame.box("Metal2", -SPINE, y - GATE_M2, SPINE, y + GATE_M2)
+    via_array(frame, "Via1", -SPINE, y - GATE_M2, SPINE, y + GATE_M2)
+    for box in source_strap(y):
+        frame.box("Metal2", *box)
 
 
 def cascode_zone(frame, y):
@@ -283,31 +298,29 @@ def cascode_zones():
 # source and gate straps
 
 def source_plates(frame):
-    """Metal3 and Metal4 plates in four quarters around the gate spine and feed line, Metal5 and TopMetal1 whole."""
+    """Metal3 in two halves beside the gate spine, Metal4 in four quarters around the spine and the gate feed line,
+    Metal5 and TopMetal1 whole."""
     gap_x, gap_y = SPINE + PLATE_SPACE, FEED + PLATE_SPACE
-    quarters = [(sx, sy) for sx in (-1, 1) for sy in (-1, 1)]
-    for sx, sy in quarters:
+    for sx in (-1, 1):
         x0, x1 = sorted((sx * gap_x, sx * PLATE_X))
-        y0, y1 = sorted((sy * gap_y, sy * PLATE_Y))
-        frame.box("Metal3", x0, y0, x1, y1)
-        frame.box("Metal4", x0, y0, x1, y1)
-        via_array(frame, "Via3", x0, y0, x1, y1)
-        via_array(frame, "Via4", x0, y0, x1, y1)
-        for row in row_frames(frame.cell):
-            low, high = sorted(row.at(0, y)[1] for y in SOURCE_STRAP)
-            bottom, top = max(low, y0), min(high, y1)
-            if top - bottom > 0.4:
-                source_columns_x = source_columns()
-                reach = source_columns_x[-1] + CONTACTED / 2 + GATE_L + CONT_TO_GATE + CONT / 2 + COLUMN / 2
-                left, right = max(x0, -reach), min(x1, reach)
-                via_array(frame, "Via2", left, bottom, right, top)
+        frame.box("Metal3", x0, -PLATE_Y, x1, PLATE_Y)
+        for zone in gate_zones():
+            for left, bottom, right, top in source_strap(zone):
+                left, right = max(left, x0), min(right, x1)
+                if right - left > 0.4:
+                    via_array(frame, "Via2", left, bottom, right, top)
+        for sy in (-1, 1):
+            y0, y1 = sorted((sy * gap_y, sy * PLATE_Y))
+            frame.box("Metal4", x0, y0, x1, y1)
+            via_array(frame, "Via3", x0, y0, x1, y1)
+            via_array(frame, "Via4", x0, y0, x1, y1)
     frame.box("Metal5", -PLATE_X, -PLATE_Y, PLATE_X, PLATE_Y)
     frame.box("TopMetal1", -PLATE_X, -PLATE_Y, PLATE_X, PLATE_Y)
     via_array(frame, "TopVia1", -PLATE_X, -PLATE_Y, PLATE_X, PLATE_Y)
 
 
 def gate_spine(frame):
-    """Metal3 and Metal4 down the centre, fed at the centre by a line from the right."""
+    """Metal3 and Metal4 down the centre, fed at the centre by a Metal4 line from the right."""
     zones = gate_zones()
     y0, y1 = zones[0] - GATE_M2, zones[-1] + GATE_M2
     frame.box("Metal3", -SPINE, y0, SPINE, y1)
@@ -315,9 +328,7 @@ def gate_spine(frame):
     via_array(frame, "Via3", -SPINE, y0, SPINE, y1)
     for y in zones:
         via_array(frame, "Via2", -SPINE, y - GATE_M2, SPINE, y + GATE_M2)
-    frame.box("Metal3", SPINE, -FEED, GATE_X[1], FEED)
     frame.box("Metal4", SPINE, -FEED, GATE_X[1], FEED)
-    via_array(frame, "Via3", SPINE, -FEED, GATE_X[1], FEED)
 
 
 # collectors, ties, mirror
