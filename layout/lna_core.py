@@ -53,32 +53,34 @@ HEAD = CONT + 2 * CONT_IN_POLY
 HEAD_GAP = GATE_EXTENSION  # heads start at the end caps, clear of the other gates by Gat.b
 COLUMN = 0.29             # Metal1 over a contact column, wide enough for Via1
 
-# input rows, rows mirrored in pairs so that neighbours share their gate and cascode zones
-PAIRS_PER_ROW = 20
-ROWS = 6
+# input rows, mirrored in pairs so that neighbours share their gate and cascode zones; with four rows the core's
+# centre line is a cascode zone, where the gate feed can leave the spine without cutting the source plates
+PAIRS_PER_ROW = 30
+ROWS = 4
 ROW_PITCH = 5.1
 GATE_ZONE = 1.5           # row edge to the shared gate zone's centre line
 SOURCE_STRAP = (-GATE_ZONE, 1.4)   # joins the mirrored row's across the gate zone
-DRAIN_STRAP = (1.64, 2.7)
+DRAIN_STRAP = (2.05, 3.0)    # high on the strip, over little of the input gates and sources
 GATE_M2 = 1.05            # half height of the gate pad under the spine
 GATE_M1 = 1.3             # half width of a gate zone's Metal1
-CASCODE_M2 = 0.66
+CASCODE_M2 = 0.36
 CASCODE_M1 = 0.9
 
 # straps
-SPINE = 2.5               # half width of the gate spine, Metal3 and Metal4
+SPINE = 2.5               # half width of the gate spine at its pads, Metal3 and Metal4
+SPINE_NECK = 1.0          # and between them
 FEED = 0.6                # half width of the gate feed line
-PLATE_X = 9.2
-PLATE_Y = 14.0
-TANK_X = (10.5, 13.5)
-CASCODE_X = (-13.5, -10.5)
-RING_X = 9.3
-RING_Y = 20.8
+PLATE_X = 13.3
+PLATE_Y = 8.4
+TANK_X = (14.6, 17.6)
+CASCODE_X = (-17.6, -14.6)
+RING_X = 13.4
+RING_Y = 15.4
 RING_W = 0.5
-MIRROR_Y = 17.3
-IBIAS_X = (15.0, 16.0)
+MIRROR_Y = 11.9
+IBIAS_X = (19.0, 20.0)
 IBIAS_BOTTOM = -72.0
-GATE_X = (12.5, 14.5)
+GATE_X = (18.0, 20.0)     # over IBIAS, clear of the tank collector
 
 
 def nm(value):
@@ -273,70 +275,84 @@ def cascode_zone(frame, y):
     via_array(frame, "Via1", x0, y - CASCODE_M2, x1, y + CASCODE_M2)
 
 
-def row_frames(cell):
-    """The rows from the bottom, mirrored in pairs, with a gate zone on the core's centre line."""
-    frames = []
-    for index in range(ROWS):
-        offset = index - ROWS // 2
-        pair, second = divmod(offset, 2)
-        if second == 0:
-            frames.append(Frame(cell, 0, GATE_ZONE + pair * 2 * ROW_PITCH))
-        else:
-            frames.append(Frame(cell, 0, (pair + 1) * 2 * ROW_PITCH - GATE_ZONE, flip=True))
-    return frames
-
-
 def gate_zones():
-    return [k * 2 * ROW_PITCH for k in range(-(ROWS // 4), ROWS // 4 + 1)]
+    return [(k - (ROWS // 2 - 1) / 2) * 2 * ROW_PITCH for k in range(ROWS // 2)]
 
 
 def cascode_zones():
-    first = -ROWS // 2 * ROW_PITCH
-    return [first + k * 2 * ROW_PITCH for k in range(ROWS // 2 + 1)]
+    return [y - ROW_PITCH for y in gate_zones()] + [gate_zones()[-1] + ROW_PITCH]
+
+
+def row_frames(cell):
+    """The rows from the bottom, in pairs about each gate zone, the lower one mirrored."""
+    return [Frame(cell, 0, y + side * GATE_ZONE, flip=side < 0) for y in gate_zones() for side in (-1, 1)]
 
 
 # source and gate straps
 
+def region(boxes):
+    return db.Region([db.Box(nm(x0), nm(y0), nm(x1), nm(y1)) for x0, y0, x1, y1 in boxes])
+
+
+def fill(frame, name, overlap):
+    """Cuts on one grid over the overlap of two metals (a Region), so that neighbouring pieces keep the array
+    spacing between them too."""
+    size, space, inset = {"TopVia1": (TOPVIA1, TOPVIA1_SPACE, TOPVIA1_IN_TM1)}.get(name, (VIA, VIA_ARRAY_SPACE, VIA_END))
+    inside, pitch = overlap.sized(-nm(inset)), size + space
+    box = inside.bbox()
+    first = [int(box.left // nm(pitch)), int(box.bottom // nm(pitch))]
+    cuts = db.Region()
+    for i in range(first[0], int(box.right // nm(pitch)) + 1):
+        for j in range(first[1], int(box.top // nm(pitch)) + 1):
+            cuts.insert(db.Box(i * nm(pitch), j * nm(pitch), i * nm(pitch) + nm(size), j * nm(pitch) + nm(size)))
+    frame.cell.shapes(frame.cell.layout().layer(LAYERS[name], DRAWING)).insert(cuts.inside(inside))
+
+
 def source_plates(frame):
-    """Metal3 in two halves beside the gate spine, Metal4 in four quarters around the spine and the gate feed line,
-    Metal5 and TopMetal1 whole."""
-    gap_x, gap_y = SPINE + PLATE_SPACE, FEED + PLATE_SPACE
-    for sx in (-1, 1):
-        x0, x1 = sorted((sx * gap_x, sx * PLATE_X))
-        frame.box("Metal3", x0, -PLATE_Y, x1, PLATE_Y)
-        for zone in gate_zones():
-            for left, bottom, right, top in source_strap(zone):
-                left, right = max(left, x0), min(right, x1)
-                if right - left > 0.4:
-                    via_array(frame, "Via2", left, bottom, right, top)
-        for sy in (-1, 1):
-            y0, y1 = sorted((sy * gap_y, sy * PLATE_Y))
-            frame.box("Metal4", x0, y0, x1, y1)
-            via_array(frame, "Via3", x0, y0, x1, y1)
-            via_array(frame, "Via4", x0, y0, x1, y1)
-    frame.box("Metal5", -PLATE_X, -PLATE_Y, PLATE_X, PLATE_Y)
-    frame.box("TopMetal1", -PLATE_X, -PLATE_Y, PLATE_X, PLATE_Y)
+    """Metal3 and Metal4 over each pair of rows' source sheet, clear of the gate spine, and Metal5 and TopMetal1
+    whole. The drain straps between the sheets get no plate on Metal3 and Metal4, to keep the tank's capacitance
+    to the source small."""
+    height, notch = GATE_ZONE + SOURCE_STRAP[1], GATE_M2 + PLATE_SPACE
+    pad, neck = SPINE + PLATE_SPACE, SPINE_NECK + PLATE_SPACE
+    for zone in gate_zones():
+        for sx in (-1, 1):
+            outer, inner = sorted((sx * pad, sx * PLATE_X)), sorted((sx * neck, sx * pad))
+            plates = [(outer[0], zone - height, outer[1], zone + height), (inner[0], zone + notch, inner[1], zone + height),
+                      (inner[0], zone - height, inner[1], zone - notch)]
+            for x0, y0, x1, y1 in plates:
+                frame.box("Metal3", x0, y0, x1, y1)
+                frame.box("Metal4", x0, y0, x1, y1)
+                via_array(frame, "Via3", x0, y0, x1, y1)
+                via_array(frame, "Via4", x0, y0, x1, y1)
+                for left, bottom, right, top in source_strap(zone):
+                    left, bottom, right, top = max(left, x0), max(bottom, y0), min(right, x1), min(top, y1)
+                    if right - left > 0.4 and top - bottom > 0.4:
+                        via_array(frame, "Via2", left, bottom, right, top)
+    for metal in ("Metal5", "TopMetal1"):
+        frame.box(metal, -PLATE_X, -PLATE_Y, PLATE_X, PLATE_Y)
     via_array(frame, "TopVia1", -PLATE_X, -PLATE_Y, PLATE_X, PLATE_Y)
 
 
 def gate_spine(frame):
-    """Metal3 and Metal4 down the centre, fed at the centre by a Metal4 line from the right."""
+    """Metal3 and Metal4 down the centre, wide at each gate pad and narrow where it crosses the drain straps, fed
+    at the core's centre by a Metal4 line from the right along the cascode zone."""
     zones = gate_zones()
-    y0, y1 = zones[0] - GATE_M2, zones[-1] + GATE_M2
-    frame.box("Metal3", -SPINE, y0, SPINE, y1)
-    frame.box("Metal4", -SPINE, y0, SPINE, y1)
-    via_array(frame, "Via3", -SPINE, y0, SPINE, y1)
+    pads = [(-SPINE, y - GATE_M2, SPINE, y + GATE_M2) for y in zones]
+    necks = [(-SPINE_NECK, low + GATE_M2, SPINE_NECK, high - GATE_M2) for low, high in zip(zones, zones[1:])]
+    for box in pads + necks:
+        frame.box("Metal3", *box)
+        frame.box("Metal4", *box)
+        via_array(frame, "Via3", *box)
     for y in zones:
         via_array(frame, "Via2", -SPINE, y - GATE_M2, SPINE, y + GATE_M2)
-    frame.box("Metal4", SPINE, -FEED, GATE_X[1], FEED)
+    frame.box("Metal4", SPINE_NECK, -FEED, GATE_X[1], FEED)
 
 
 # collectors, ties, mirror
 
 def collectors(frame):
-    top = PLATE_Y + 0.4
-    frame.box("Metal2", TANK_X[0], -top, TANK_X[1], top)
     edge = cascode_zones()[-1] + CASCODE_M2
+    frame.box("Metal2", TANK_X[0], -edge, TANK_X[1], edge)
     frame.box("Metal2", CASCODE_X[0], -edge, CASCODE_X[1], edge)
 
 
@@ -392,7 +408,7 @@ def mirror(cell):
         frame.box("Metal1", 0, bottom, 1.0, bottom + 0.4)
         frame.box("Metal2", 0, bottom, IBIAS_X[1], bottom + 0.4)
         via_array(frame, "Via1", 0, bottom, 1.0, bottom + 0.4)
-    Frame(cell).box("Metal2", IBIAS_X[0], IBIAS_BOTTOM, IBIAS_X[1], MIRROR_Y)
+    Frame(cell).box("Metal2", IBIAS_X[0], IBIAS_BOTTOM, IBIAS_X[1], BIAS_Y + 1.0)
 
 
 def input_stage(cell):
@@ -459,7 +475,7 @@ ROW_A_Y, ROW_B_Y = 30.0, 102.0
 MIM_RIM = 0.6             # the PCell's Metal5 beyond its MIM
 RIM_GAP = 72.0 - BIG - 2 * MIM_RIM
 CIN = (36.5, -45.0, -70.0)
-CBIAS = (36.5, 22.0, -110.0)
+CBIAS = (36.5, 26.0, -110.0)
 CD = (18.0, 40.0, -30.0)
 C2 = (15.5, 40.0, -52.0)
 C1 = (32.0, 66.0, -30.0)
@@ -468,12 +484,12 @@ C1 = (32.0, 66.0, -30.0)
 RDAMP_X = (10.0, 82.0)
 RDAMP_Y = 25.0
 RCG = (-30.0, 14.0)
-RBIG = (17.5, -64.0)
+RBIG = (21.5, -64.0)
 RBLEED = (103.0, -55.0)
 VDD_BAR = (21.5, 23.5)
 VDD_SIDES = (-150.0, 150.0)
 VDD_TOP = (160.0, 168.0)
-CASCODE_TM2 = (-13.5, -10.9)
+CASCODE_TM2 = (-17.6, -15.0)
 TANK_TM2 = (-4.0, 2.0)
 
 
@@ -497,8 +513,8 @@ def decoupling(cell):
 
     # cascode gate: collector up to Ccg1 and Ccg2
     x0, x1 = CASCODE_TM2
-    stack(frame, "Metal2", "TopMetal2", x0, 8.0, x1, 15.5)
-    frame.box("TopMetal2", x0, 8.0, x1, 45.0)
+    stack(frame, "Metal2", "TopMetal2", x0, 4.0, x1, 10.5)
+    frame.box("TopMetal2", x0, 4.0, x1, 45.0)
     frame.box("TopMetal2", COLUMNS_X[0] + 4.0, 32.0, x1, 38.0)
     for name in ("Ccg1", "Ccg2"):
         landing(frame, plates[name], COLUMNS_X[0] + 4.0, 32.0, x1, 38.0)
@@ -540,8 +556,8 @@ def output_match(cell):
     cd, c2, c1 = (cmim(cell, *cap) for cap in (CD, C2, C1))
 
     # tank: collector up to TopMetal2, over to C1 and down to Cd
-    stack(frame, "Metal2", "TopMetal2", TANK_X[0] + 0.4, 4.0, TANK_X[1], 12.0)
-    frame.box("TopMetal2", TANK_X[0] + 0.4, TANK_TM2[0], TANK_X[1], 12.0)
+    stack(frame, "Metal2", "TopMetal2", TANK_X[0] + 0.4, 4.0, TANK_X[1], 10.5)
+    frame.box("TopMetal2", TANK_X[0] + 0.4, TANK_TM2[0], TANK_X[1], 10.5)
     frame.box("TopMetal2", TANK_X[0] + 0.4, TANK_TM2[0], c1[2] - 2.0, TANK_TM2[1])
     landing(frame, c1, c1[0], TANK_TM2[0], c1[2] - 2.0, TANK_TM2[1])
     frame.box("TopMetal2", cd[0] + 2.0, cd[1] + 2.0, cd[2] - 2.0, TANK_TM2[1])
@@ -609,8 +625,8 @@ def input_match(cell):
 
 
 # enable inverter and Moff
-BIAS_X, BIAS_Y = 19.0, 12.5
-INVERTER_X = 23.0
+BIAS_X, BIAS_Y = 23.0, 12.5
+INVERTER_X = 27.0
 
 
 def gate_head(frame, x0, x1, y):

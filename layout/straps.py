@@ -20,9 +20,11 @@ CUT = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia
 METALS = list(SHEET)
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
-# raster over the input rows, one via pitch a cell
+# raster over the input rows, one via pitch a cell, with cell edges on the core's centre lines
 CELL = 0.41
-WINDOW = (-9.84, -16.4, 9.84, 16.4)
+HALF_X = CELL * round((core.PLATE_X + 0.6) / CELL)
+HALF_Y = CELL * round((max(core.PLATE_Y, core.cascode_zones()[-1] + core.CASCODE_M1) + 0.6) / CELL)
+WINDOW = (-HALF_X, -HALF_Y, HALF_X, HALF_Y)
 TAP = 1e6                 # siemens from a tap to the cells it lands on
 
 
@@ -211,7 +213,7 @@ def main():
     gate = Net(tracer, layers, probe(tracer, layers, "Metal3", 0.0, 0.0))
     grid = Grid(gate)
     feed = [node for metal in ("Metal3", "Metal4")
-            for node in grid.nodes(metal, (-core.SPINE, -core.FEED, core.SPINE, core.FEED))]
+            for node in grid.nodes(metal, (-core.SPINE_NECK, -core.FEED, core.SPINE_NECK, core.FEED))]
     taps = gate_taps(grid)
     print(f"straps: gate network of {len(grid.index)} nodes, {len(taps)} heads")
     ohms = per_finger(grid.resistances(feed, [landing for landing, _ in taps]), taps)
