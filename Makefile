@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
 SIM := build/signoff/lna.sim
 
-.PHONY: all venv table test signoff layout clean
+.PHONY: all venv table test signoff layout picture clean
 
 all: table
 
@@ -33,6 +33,9 @@ signoff: venv
 # drawn core
 layout:
 	$(PYTHON_EXE) layout/lna_core.py
+
+picture: layout
+	$(PYTHON_EXE) layout/render.py
 
 clean:
 	rm -rf build
