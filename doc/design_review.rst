@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - rfmode=1 adds about 40 ohm of gate resistance to each instance, so one 120-finger instance reads NF 2.75 dB. Capacitance-only extraction never sees the gate and source straps.
      - serious
      - The input stage is 120 single-finger M1 and M2 pairs, which the model gives 86 ohm each (0.72 ohm over 120). Strap resistance comes with the layout script.
-     - rf bench, nf row. The strap check and the schematic against extracted comparison come with the drawn core.
+     - rf bench, nf row. The straps bench in ``signoff/lna_core.toml`` holds the source strap to 0.2 ohm and the spread of source and gate strap resistance over the fingers. The schematic against extracted comparison is not run yet.
    * - R8
      - A model whose gm feeds only the tank reads IIP3 about 2.6 dB low, because the third-order current in the circuit returns through Ls.
      - serious

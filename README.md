@@ -16,7 +16,7 @@ kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive 
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every figure comes from transistors in ngspice on the schematic core with estimated wire loads, since the core is not drawn yet. The run that made them is `signoff run signoff/lna.toml` from `.ci/run` in a fresh clone on 2026-12-23, at the commit before the one that added this table (the circuit and benches are the same). Its verdict was SIGNOFF OPEN, with the rows and parts listed in `signoff/pending`.
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every figure comes from transistors in ngspice on the schematic core with estimated wire loads, because `signoff/lna.toml` does not simulate the drawn core yet (its figures are in Drawn core below). The run that made them is `signoff run signoff/lna.toml` from `.ci/run` in a fresh clone on 2026-12-23, at the commit before the one that added this table (the circuit and benches are the same). Its verdict was SIGNOFF OPEN, with the rows and parts listed in `signoff/pending`.
 
 | row | limit | worst | at | from |
 |---|---|---|---|---|
@@ -65,8 +65,10 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a
 | `make` | builds the Python environment, runs the rf, rf_schematic and function benches at tt and prints the table |
 | `make test` | runs the measurement tests on real ngspice decks |
 | `make signoff` | runs `signoff run signoff/lna.toml`, every bench at every corner |
+| `make layout` | draws the core into `build/gds/lna_core.gds` with `$PYTHON_EXE` (KLayout's Python, which loads the kit's PCells) |
+| `make picture` | redraws `doc/layout.png` from that GDS |
 
-`.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib and pytest), calls `make test`, then runs `signoff run` on each configuration in `signoff/` and prints the open items.
+`.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib, pytest and the klayout package that the strap script reads the GDS with), calls `make test` and `make layout`, then runs `signoff run` on each configuration in `signoff/` and prints the open items.
 
 ## Sign-off
 
@@ -80,6 +82,50 @@ The project needs `signoff`, the sign-off tool of this design environment, and j
 
 NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise of `.noise`, with a noiseless source and load, so it follows its definition at every corner.
 
+## Drawn core
+
+![The drawn core](doc/layout.png)
+
+`layout/lna_core.py` draws the core: a klayout.db script that places the kit's PCells (rppd, cmim, the enable inverter and Moff) and draws the input pairs and Mref from layers, since the nmos PCell has no uncontacted diffusion. `signoff/lna_core.toml` includes the locked `signoff/lna_core.limits.toml` and checks the drawing: DRC, LVS against `ip/lna_core.spice`, capacitance-only extraction, NF on the extracted core with the lumped coils at every corner, and three strap rows of its own.
+
+### Floorplan
+
+The 120 M1/M2 pairs stand in four rows of 30 in the middle of the core. Each row is one diffusion strip in the order S, G1, n, G2, D, G2, n, G1, S, so neighbouring pairs share their 0.38 um source and drain contacts and each pair has its own 0.18 um cascode node, as the junction areas in `ip/input_stage.spice` assume (Magic extracts the same areas). M1's gate heads leave below the strip and M2's above it. Each row ends in a dummy finger on its last source diffusion, with its gate and far side tied to SRC too. signoff's LVS drops a device whose drain, gate and source are one net, so the schematic has no dummies. The rows are mirrored in pairs: two rows share one gate zone, and the two rows beside the core's centre line share a cascode zone.
+
+Mref's two fingers have M1's geometry and sit above and below the rows on the vertical centre line, so their centroid is M1's. Each stands between a dummy tied to VSS and a dummy tied to IBIAS. A substrate tie ring surrounds the rows and Mref, and the enable inverter and Moff have a tie of their own. One cascode diffusion carries the label `xstage/xu1/n1`, so the extracted netlist names that node as the schematic does and the rf bench can read M1's Vds there.
+
+The passives lie around the rows and never over a transistor. The eight 70 um capacitors stand above on one Metal5 sheet (VSS), with Rcg and the damping resistors below them. Cd, C1, C2 and Rbleed are on the right, and Cin, Cbias and Rbig below. Every cap_cmim has its top plate (TopMetal1) on its first schematic terminal.
+
+### Straps
+
+The source of each pair of rows is one Metal2 sheet across both rows and their gate zone, with Metal3 and Metal4 over it. Metal5 and TopMetal1 plates cover the whole array and carry the source to the SRC pin at the centre of the TopMetal1 plate. The gate runs along each gate zone on Metal1 and rises at a pad under a Metal3 and Metal4 spine on the vertical centre line. A Metal4 line feeds the spine at the core's centre and leaves along the central cascode zone, so neither feed cuts the source plates. The drain straps run on Metal2 high on the strip to a collector on the right, with no source plate above them, and the cascode gates run to a collector on the left.
+
+Capacitance-only extraction does not see strap resistance, so `layout/straps.py` computes it from the GDS. It traces the SRC and gate nets from Metal1 to TopMetal2, rasters each metal into 0.41 um cells with the kit's typical sheet resistance, counts the cuts in each cell, and solves the network for the resistance from each finger to its feed with every other finger open. The source figure starts on Metal2 above the finger's contact column and ends at the SRC pin. The gate figure starts at the finger's poly contact on Metal1 and ends where the feed line leaves the spine. A finger's own contact column (7 contacts and 3 Via1) and its gate contact are printed apart, and two fingers share each. The `straps` bench runs the script after checking that the extracted netlist holds the same 120 input fingers.
+
+| figure | value | meaning |
+|---|---|---|
+| `src_max_ohm` | 0.157 ohm | largest source strap resistance (row: at most 0.2 ohm) |
+| `src_spread_ohm` | 0.039 ohm | largest less smallest over the 120 fingers (row: at most 0.1 ohm) |
+| `src_column_ohm` | 5.43 ohm | one source contact column with its Via1 |
+| `gate_max_ohm` | 1.12 ohm | largest gate strap resistance |
+| `gate_spread_ohm` | 0.48 ohm | largest less smallest (row: at most 1 ohm, about 1% of a finger's own 86 ohm) |
+| `gate_contact_ohm` | 17 ohm | one poly contact |
+
+The sheet and cut resistances are the kit's typical figures from its Magic extraction rules: Metal1 110 mohm/sq, Metal2 to Metal5 88, TopMetal1 18 and TopMetal2 11; a contact 17 ohm, Via1 to Via4 9 ohm, TopVia1 2.2 ohm and TopVia2 1.1 ohm.
+
+### Extracted core
+
+These figures come from `signoff run -j 3 signoff/lna_core.toml` on the extracted core, with Lg, Ls and Ld as tuned on the schematic. S11 has moved because the extracted devices carry pre_layout=0, which removes part of M1's gate capacitance, and the match is to be retuned on the extracted netlist. The least K falls at 10 GHz at every corner. The extracted netlist holds about 35 fF between SRC and TANK (the contact columns side by side, and the source sheet beside the drain strap) and about 6 fF between the gate and TANK. In a run of the tt deck outside signoff, removing the first raised the least K from 1.12 to 1.76, and removing the second moved S12 from -33.5 to -39.3 dB.
+
+| corner | NF | S21 | S11, worst in band | S12 | least K (at 10 GHz) | M1 Vds |
+|---|---|---|---|---|---|---|
+| tt | 0.96 dB | 17.57 dB | -10.74 dB | -33.49 dB | 1.12 | 0.55 V |
+| ss_hot | 1.28 dB | 16.76 dB | -9.88 dB | -32.93 dB | 1.16 | 0.44 V |
+| ss_cold | 0.74 dB | 17.54 dB | -11.79 dB | -34.82 dB | 1.01 | 0.38 V |
+| ff_cold | 0.75 dB | 17.95 dB | -11.13 dB | -34.15 dB | 1.08 | 0.68 V |
+
+S11 is worst at the lower band edge (1.565 GHz) at every corner, and the greatest |delta| is 0.998 (ss_cold, 10 GHz). Only the NF row and the strap rows are judged in this configuration; the other rows of the specification are still judged on the schematic in `signoff/lna.toml`. The core's area as signoff reports it (`lna_core.area_um2`) is 84,960 um^2.
+
 ## Files
 
 | path | contents |
@@ -87,6 +133,7 @@ NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-re
 | `ip/` | one SPICE subcircuit per block: input stage, bias, output match, decoupling, the core, the lumped coil and the amplifier with Ls and Ld |
 | `benches/` | ngspice decks, the board and package model, post scripts |
 | `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements |
+| `layout/` | the core's layout script, the strap resistance script and the picture script |
 | `tests/` | measurement tests, their decks in `tests/cases/`, the planted fault in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures and the picture of the drawn core |
