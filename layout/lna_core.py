@@ -21,7 +21,6 @@ CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Me
 
 # rules used (um)
 GATE_EXTENSION = 0.18     # Gat.c
-GATE_SPACE = 0.18         # Gat.b
 CONT = 0.16               # Cnt.a
 CONT_SPACE = 0.18         # Cnt.b
 CONT_IN_ACTIV = 0.07      # Cnt.c
@@ -50,7 +49,7 @@ CASCODE_GAP = 0.18        # uncontacted, Gat.b
 PERIOD = 2 * (CONTACTED + 2 * GATE_L + CASCODE_GAP)
 END_DIFFUSION = CONT_TO_GATE + CONT + CONT_IN_ACTIV
 HEAD = CONT + 2 * CONT_IN_POLY
-HEAD_GAP = GATE_EXTENSION  # heads start at the end caps, clear of the other gates by Gat.b
+HEAD_GAP = GATE_EXTENSION  # heads start at the end caps, and keep Gat.b (0.18 um) from the other gates
 COLUMN = 0.29             # Metal1 over a contact column, wide enough for Via1
 
 # input rows, mirrored in pairs so that neighbours share their gate and cascode zones; with four rows the core's
@@ -199,7 +198,7 @@ def pair_row(frame):
     frame.box("Activ", left - reach, 0, right + reach, FINGER_W)
     low_head, high_head = -HEAD_GAP, FINGER_W + HEAD_GAP
 
-    # input fingers, heads below
+    # draw the input fingers, heads below
     inner = CONTACTED / 2
     for k, x in enumerate(sources):
         if k > 0:
@@ -214,14 +213,14 @@ def pair_row(frame):
             head(frame, x - inner - GATE_L, x + inner + GATE_L, low_head)
         diffusion_column(frame, x, True)
 
-    # cascode fingers, heads above
+    # draw the cascode fingers, heads above
     for x in drains:
         gate(frame, x - inner - GATE_L, -GATE_EXTENSION, high_head + HEAD)
         gate(frame, x + inner, -GATE_EXTENSION, high_head + HEAD)
         head(frame, x - inner - GATE_L, x + inner + GATE_L, high_head)
         diffusion_column(frame, x, False)
 
-    # end dummies, gate and far diffusion on the source
+    # tie each end dummy's gate and far diffusion to the source
     for side in (-1, 1):
         edge = left if side < 0 else right
         near = edge + side * inner
@@ -236,7 +235,7 @@ def pair_row(frame):
         x0, x1 = min(far - COLUMN / 2, middle - reach), max(far + COLUMN / 2, middle + reach)
         frame.box("Metal1", x0, high_head + CONT_IN_POLY - M1_END, x1, high_head + CONT_IN_POLY + CONT + M1_END)
 
-    # source and drain straps
+    # run the drain strap out to the tank collector
     frame.box("Metal2", drains[0] - COLUMN / 2, DRAIN_STRAP[0], TANK_X[1], DRAIN_STRAP[1])
 
 
@@ -257,8 +256,8 @@ def source_strap(y):
 def gate_zone(frame, y):
     """The gate Metal1 shared by the two rows beside the centre line y, up to Metal2 under the spine, and the
     source Metal2 over both."""
-    sources = source_columns()
-    x0, x1 = sources[0] + 0.04, sources[-1] - 0.04
+    sources, edge = source_columns(), CONTACTED / 2 + GATE_L - HEAD / 2 - CONT / 2 - M1_END
+    x0, x1 = sources[0] + edge, sources[-1] - edge
     frame.box("Metal1", x0, y - GATE_M1, x1, y + GATE_M1)
     frame.box("Metal2", -SPINE, y - GATE_M2, SPINE, y + GATE_M2)
     via_array(frame, "Via1", -SPINE, y - GATE_M2, SPINE, y + GATE_M2)
@@ -268,8 +267,8 @@ def gate_zone(frame, y):
 
 def cascode_zone(frame, y):
     """The cascode gate Metal1 and Metal2 shared by the two rows beside y, out to the cascode collector."""
-    drains = source_columns()[:-1]
-    x0, x1 = drains[0] + PERIOD / 2 - 0.13, drains[-1] + PERIOD / 2 + 0.13
+    drains, reach = drain_columns(), CONT / 2 + M1_END
+    x0, x1 = drains[0] - reach, drains[-1] + reach
     frame.box("Metal1", x0, y - CASCODE_M1, x1, y + CASCODE_M1)
     frame.box("Metal2", CASCODE_X[0], y - CASCODE_M2, x1, y + CASCODE_M2)
     via_array(frame, "Via1", x0, y - CASCODE_M2, x1, y + CASCODE_M2)
@@ -289,24 +288,6 @@ def row_frames(cell):
 
 
 # source and gate straps
-
-def region(boxes):
-    return db.Region([db.Box(nm(x0), nm(y0), nm(x1), nm(y1)) for x0, y0, x1, y1 in boxes])
-
-
-def fill(frame, name, overlap):
-    """Cuts on one grid over the overlap of two metals (a Region), so that neighbouring pieces keep the array
-    spacing between them too."""
-    size, space, inset = {"TopVia1": (TOPVIA1, TOPVIA1_SPACE, TOPVIA1_IN_TM1)}.get(name, (VIA, VIA_ARRAY_SPACE, VIA_END))
-    inside, pitch = overlap.sized(-nm(inset)), size + space
-    box = inside.bbox()
-    first = [int(box.left // nm(pitch)), int(box.bottom // nm(pitch))]
-    cuts = db.Region()
-    for i in range(first[0], int(box.right // nm(pitch)) + 1):
-        for j in range(first[1], int(box.top // nm(pitch)) + 1):
-            cuts.insert(db.Box(i * nm(pitch), j * nm(pitch), i * nm(pitch) + nm(size), j * nm(pitch) + nm(size)))
-    frame.cell.shapes(frame.cell.layout().layer(LAYERS[name], DRAWING)).insert(cuts.inside(inside))
-
 
 def source_plates(frame):
     """Metal3 and Metal4 over each pair of rows' source sheet, clear of the gate spine, and Metal5 and TopMetal1
@@ -378,7 +359,7 @@ def mirror_finger(frame, ring):
     low_head, high_head = -HEAD_GAP, FINGER_W + HEAD_GAP
     mirror_gate, vss_dummy, ibias_dummy = -GATE_L / 2, vss - inner - GATE_L, ibias + inner
 
-    # gates, the IBIAS heads below and the VSS head above
+    # draw the gates, the IBIAS heads below and the VSS head above
     gate(frame, mirror_gate, low_head - HEAD, FINGER_W + GATE_EXTENSION)
     head(frame, -HEAD / 2, HEAD / 2, low_head)
     gate(frame, ibias_dummy, low_head - HEAD, FINGER_W + GATE_EXTENSION)
@@ -386,12 +367,12 @@ def mirror_finger(frame, ring):
     gate(frame, vss_dummy, -GATE_EXTENSION, high_head + HEAD)
     head(frame, vss_dummy + GATE_L / 2 - HEAD / 2, vss_dummy + GATE_L / 2 + HEAD / 2, high_head)
 
-    # diffusion columns
+    # contact the diffusions
     for x in [ends[0], vss, ibias, ends[1]]:
         contact_column(frame, x, CONT_IN_ACTIV + 0.08, FINGER_W - CONT_IN_ACTIV - 0.08)
         frame.box("Metal1", x - COLUMN / 2, 0.1, x + COLUMN / 2, FINGER_W - 0.1)
 
-    # IBIAS below, VSS up to the ring
+    # join IBIAS below, and VSS up to the ring
     bottom = low_head - HEAD + CONT_IN_POLY - M1_END
     frame.box("Metal1", -HEAD / 2 + CONT_IN_POLY - M1_END, bottom, ends[1] + COLUMN / 2, low_head - CONT_IN_POLY + M1_END)
     for x in (ibias, ends[1]):
@@ -424,8 +405,6 @@ def input_stage(cell):
     collectors(top)
     tie_ring(top, RING_X, RING_Y, RING_W)
     mirror(cell)
-
-
 
 
 # kit PCells
@@ -506,12 +485,12 @@ def decoupling(cell):
     left, right = COLUMNS_X[0] - MIM_RIM, COLUMNS_X[-1] + BIG + MIM_RIM
     frame.box("Metal5", left, ROW_A_Y + BIG + MIM_RIM, right, ROW_B_Y - MIM_RIM)
 
-    # VSS from the tie ring up to the sheet
+    # bring VSS from the tie ring up to the sheet
     frame.box("Metal1", -8.0, RING_Y, 8.0, RING_Y + 2.2)
     stack(frame, "Metal1", "Metal5", -8.0, RING_Y + 0.2, 8.0, RING_Y + 2.2)
     frame.box("Metal5", -8.0, RING_Y + 0.2, 8.0, ROW_A_Y)
 
-    # cascode gate: collector up to Ccg1 and Ccg2
+    # join the cascode collector to Ccg1 and Ccg2
     x0, x1 = CASCODE_TM2
     stack(frame, "Metal2", "TopMetal2", x0, 4.0, x1, 10.5)
     frame.box("TopMetal2", x0, 4.0, x1, 45.0)
@@ -519,7 +498,7 @@ def decoupling(cell):
     for name in ("Ccg1", "Ccg2"):
         landing(frame, plates[name], COLUMNS_X[0] + 4.0, 32.0, x1, 38.0)
 
-    # Rcg from the cascode gate to VDD
+    # place Rcg from the cascode gate to VDD
     x, y = RCG
     rppd(cell, 0.5, 3.8, x, y)
     frame.box("Metal1", x - 1.0, y - 2.5, x + 1.5, y - 0.13)
@@ -529,7 +508,7 @@ def decoupling(cell):
     stack(frame, "Metal1", "TopMetal2", x - 1.0, y + 4.5, x + 1.5, y + 6.5)
     frame.box("TopMetal2", VDD_SIDES[0], y + 4.5, x + 1.5, y + 6.5)
 
-    # damping resistors to Cdec3 and Cdec4, VDD below
+    # place the damping resistors, VDD below and Cdec3 or Cdec4 above
     for x, name in zip(RDAMP_X, ("Cdec3", "Cdec4")):
         rppd(cell, 20.0, 0.5, x, RDAMP_Y)
         frame.box("Metal1", x + 0.02, VDD_BAR[0], x + 19.98, RDAMP_Y - 0.13)
@@ -539,7 +518,7 @@ def decoupling(cell):
         frame.box("TopMetal2", x + 0.5, 25.8, x + 19.5, 40.0)
         landing(frame, plates[name], x + 0.5, 25.8, x + 19.5, 40.0)
 
-    # VDD: the upper caps' plates, both sides and the bar under the resistors
+    # join VDD over the upper caps, down both sides and under the resistors
     left, right = VDD_SIDES
     frame.box("TopMetal2", left, VDD_TOP[0], right, VDD_TOP[1])
     for name in ("Cdec1", "Cdec2", "Cdec5", "Cdec6"):
@@ -555,7 +534,7 @@ def output_match(cell):
     frame = Frame(cell)
     cd, c2, c1 = (cmim(cell, *cap) for cap in (CD, C2, C1))
 
-    # tank: collector up to TopMetal2, over to C1 and down to Cd
+    # take the tank from its collector up to TopMetal2, over to C1 and down to Cd
     stack(frame, "Metal2", "TopMetal2", TANK_X[0] + 0.4, 4.0, TANK_X[1], 10.5)
     frame.box("TopMetal2", TANK_X[0] + 0.4, TANK_TM2[0], TANK_X[1], 10.5)
     frame.box("TopMetal2", TANK_X[0] + 0.4, TANK_TM2[0], c1[2] - 2.0, TANK_TM2[1])
@@ -563,12 +542,12 @@ def output_match(cell):
     frame.box("TopMetal2", cd[0] + 2.0, cd[1] + 2.0, cd[2] - 2.0, TANK_TM2[1])
     landing(frame, cd, cd[0] + 2.0, cd[1] + 2.0, cd[2] - 2.0, TANK_TM2[1])
 
-    # VSS: Cd, C2 and Cbias bottoms, up to the decoupling sheet
+    # join the VSS plates of Cd, C2 and Cbias to the decoupling sheet
     frame.box("Metal5", c2[0] - MIM_RIM, c2[3], c2[2] + MIM_RIM, cd[1])
     frame.box("Metal5", cd[2] - 2.0, cd[3], cd[2] + MIM_RIM, ROW_A_Y)
     frame.box("Metal5", c2[0] - MIM_RIM, CBIAS[2] + CBIAS[0], c2[2] + MIM_RIM, c2[1])
 
-    # RFOUT: C1's bottom plate out to a pad, over to C2's top plate
+    # bring RFOUT from C1's bottom plate out to a pad and over to C2's top plate
     pad = (c1[2] - 10.0, c1[1] - 8.0, c1[2], c1[1] - 3.0)
     frame.box("Metal5", pad[0], pad[1], c1[2] + MIM_RIM, c1[1])
     frame.box("TopMetal1", *pad)
@@ -578,7 +557,7 @@ def output_match(cell):
     landing(frame, c2, c2[0] + 2.0, pad[1] - 2.0, pad[2], pad[3])
     frame.label("TopMetal2", "RFOUT", pad[0] - 5.0, pad[1] - 0.5, 2.0)
 
-    # Rbleed from RFOUT to VSS
+    # place Rbleed from RFOUT to VSS
     x, y = RBLEED
     rppd(cell, 0.5, 19.0, x, y)
     frame.box("Metal1", x - 0.5, y + 19.13, x + 1.0, pad[3] - 0.5)
@@ -594,7 +573,7 @@ def input_match(cell):
     frame = Frame(cell)
     cin, cbias = cmim(cell, *CIN), cmim(cell, *CBIAS)
 
-    # gate feed down and across to Cin's bottom plate
+    # run the gate feed down and across to Cin's bottom plate
     x0, x1 = GATE_X
     for metal in ("Metal3", "Metal4"):
         frame.box(metal, x0, -46.0, x1, FEED)
@@ -602,12 +581,12 @@ def input_match(cell):
     via_array(frame, "Via3", x0, -46.0, x1, -2.0)
     stack(frame, "Metal3", "Metal5", cin[2] - 1.5, cin[3] - 0.1, cin[2] + 0.5, -29.0)
 
-    # RFIN on Cin's top plate
+    # land RFIN on Cin's top plate
     frame.box("TopMetal2", cin[0] + 5.0, cin[3] - 16.0, cin[2] - 5.0, cin[3] - 4.0)
     landing(frame, cin, cin[0] + 5.0, cin[3] - 16.0, cin[2] - 5.0, cin[3] - 4.0)
     frame.label("TopMetal2", "RFIN", (cin[0] + cin[2]) / 2, cin[3] - 10.0, 2.0)
 
-    # Rbig: gate above, IBIAS below
+    # place Rbig, gate above and IBIAS below
     x, y = RBIG
     rppd(cell, 0.5, 19.0, x, y)
     frame.box("Metal1", x - 0.5, y + 19.13, x + 1.5, y + 21.0)
@@ -617,7 +596,7 @@ def input_match(cell):
     frame.box("Metal1", IBIAS_X[0], y - 1.6, x + 0.5, y - 0.13)
     via_array(frame, "Via1", IBIAS_X[0], y - 1.6, IBIAS_X[1], y - 0.13)
 
-    # IBIAS down to Cbias's top plate
+    # take IBIAS down to Cbias's top plate
     stack(frame, "Metal2", "TopMetal2", IBIAS_X[0] - 0.5, IBIAS_BOTTOM, IBIAS_X[1] + 1.5, IBIAS_BOTTOM + 4.0)
     frame.box("TopMetal2", IBIAS_X[0] - 0.5, cbias[3] - 6.0, cbias[0] + 18.0, IBIAS_BOTTOM + 4.0)
     landing(frame, cbias, IBIAS_X[0] - 0.5, cbias[3] - 6.0, cbias[0] + 18.0, IBIAS_BOTTOM + 4.0)
@@ -642,7 +621,7 @@ def enable(cell):
     frame = Frame(cell)
     x, y = BIAS_X, BIAS_Y
 
-    # Moff, two 1 um fingers, drain in the middle on IBIAS, sources on VSS
+    # place Moff, two 1 um fingers with the drain in the middle on IBIAS
     pcell(cell, "nmos", {"w": "2u", "l": "0.13u", "ng": "2"}, x, y)
     gate_head(frame, x + 0.34, x + 0.98, y - GATE_EXTENSION)
     frame.box("Metal1", x + 0.52, y + 0.2, x + 0.80, y + 0.95)
@@ -653,7 +632,7 @@ def enable(cell):
     frame.box("Metal1", x + 0.07, y + 1.2, x + 1.25, y + 1.5)
     frame.box("Metal1", x + 0.07, y - 1.5, x + 0.23, y)
 
-    # inverter, gates joined, EN head between them
+    # place the inverter, gates joined, EN head between them
     xi = INVERTER_X
     pcell(cell, "nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}, xi, y)
     pcell(cell, "pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, xi, y + 3.0)
@@ -666,12 +645,12 @@ def enable(cell):
     frame.box("Metal2", xi + 0.95, y + 1.4, xi + 4.0, y + 2.0)
     frame.label("Metal2", "EN", xi + 3.5, y + 1.7, 0.4)
 
-    # ENB from both drains to Moff's gate head
+    # join ENB from both drains to Moff's gate head
     frame.box("Metal1", xi + 0.07, y - 0.9, xi + 0.23, y + 4.0)
     frame.box("Metal1", x + 0.53, y - 0.9, xi + 0.23, y - 0.6)
     frame.box("Metal1", x + 0.53, y - 0.9, x + 0.79, y - GATE_EXTENSION - 0.02)
 
-    # substrate tie and VSS to the ring
+    # tie the substrate below both, VSS to the ring
     tie = (x - 0.2, y - 2.7, xi + 1.2, y - 2.1)
     frame.box("Activ", *tie)
     frame.box("pSD", tie[0] - PSD_OVER_ACTIV, tie[1] - PSD_OVER_ACTIV, tie[2] + PSD_OVER_ACTIV, tie[3] + PSD_OVER_ACTIV)
@@ -679,7 +658,7 @@ def enable(cell):
     frame.box("Metal1", RING_X, tie[1], tie[2], y - 1.5)
     frame.box("Metal1", xi + 0.58, y - 1.5, xi + 0.74, y)
 
-    # pmos well tie and VDD
+    # tie the pmos well, VDD up to Rdamp1's VDD
     well = (xi + 1.2, y + 3.1, xi + 1.9, y + 3.9)
     frame.box("NWell", xi - 0.31, y + 2.69, well[2] + 0.4, y + 4.31)
     frame.box("Activ", *well)
@@ -705,16 +684,22 @@ def main():
     layout.dbu = 0.001
     kit()
     cell = layout.create_cell("lna_core")
+
+    # draw the blocks
     input_stage(cell)
     probe_label(cell)
     decoupling(cell)
     output_match(cell)
     input_match(cell)
     enable(cell)
+
+    # label the ports that no block labels
     top = Frame(cell)
     top.label("TopMetal1", "SRC", 0, 0, 4.0)
     top.label("Metal2", "TANK", sum(TANK_X) / 2, -4.0, 2.0)
     top.label("Metal1", "VSS", 0, RING_Y + RING_W / 2, 0.4)
+
+    # write the GDS
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
     print(f"lna_core: wrote {GDS.relative_to(ROOT)}")

@@ -77,7 +77,7 @@ class Grid:
             for j, i in zip(*np.nonzero(area > 1e-3)):
                 self.index[metal, i, j] = len(self.index)
 
-        # sheet resistance between neighbours
+        # join neighbouring cells of one metal
         for metal, area in cover.items():
             for j, i in zip(*np.nonzero(area > 1e-3)):
                 for di, dj in ((1, 0), (0, 1)):
@@ -86,7 +86,7 @@ class Grid:
                         share = min(area[j, i], area[j + dj, i + di])
                         self.edges.append((self.index[metal, i, j], self.index[other], share / SHEET[metal]))
 
-        # cuts between metals, counted by their centres
+        # join the metals through their cuts, each counted in the cell of its centre
         for below, cut, above in zip(METALS, CUTS, METALS[1:]):
             for shape in net.cuts[cut].each():
                 centre = shape.bbox().center()
@@ -127,20 +127,19 @@ class Grid:
 
 
 def source_taps(grid, net):
-    """Each finger's source column, as the Metal2 cells over its Via1s, and its contacts and Via1s."""
-    taps, columns, own = [], core.source_columns(), []
-    vias, contacts = net.cuts["Via1"], None
+    """Each source column as the Metal2 cells over its Via1s, the fingers it serves, and its Via1 count."""
+    taps, columns, vias = [], core.source_columns(), []
     for row in core.row_frames(None):
         for k, x in enumerate(columns):
             low, high = sorted(row.at(0, y)[1] for y in (0.1, core.FINGER_W - 0.1))
             box = db.Box(core.nm(x - core.COLUMN / 2), core.nm(low), core.nm(x + core.COLUMN / 2), core.nm(high))
             landing = [grid.nodes("Metal2", (shape.bbox().left / 1000, shape.bbox().bottom / 1000,
                                              shape.bbox().right / 1000, shape.bbox().top / 1000))
-                       for shape in vias.interacting(db.Region(box)).each()]
+                       for shape in net.cuts["Via1"].interacting(db.Region(box)).each()]
             fingers = 1 if k in (0, len(columns) - 1) else 2
             taps.append((sorted({node for part in landing for node in part}), fingers))
-            own.append(len(landing))
-    return taps, own
+            vias.append(len(landing))
+    return taps, vias
 
 
 def gate_taps(grid):
@@ -192,7 +191,7 @@ def main():
     else:
         print("straps: no SIGNOFF_NETLIST, so the finger count is not checked against extraction")
 
-    # source: from each finger's column on Metal2 to the SRC pin on TopMetal1
+    # solve the source, from each finger's column on Metal2 to the SRC pin on TopMetal1
     source = Net(tracer, layers, probe(tracer, layers, "TopMetal1", 0.0, 0.0))
     grid = Grid(source)
     pin = 2.0
@@ -209,7 +208,7 @@ def main():
     print(f"src_spread_ohm = {ohms.max() - ohms.min():.4f}")
     print(f"src_column_ohm = {column:.3f}")
 
-    # gate: from each head's contact on Metal1 to the spine's centre, where the feed line leaves
+    # solve the gate, from each head's contact on Metal1 to the spine's centre, where the feed line leaves
     gate = Net(tracer, layers, probe(tracer, layers, "Metal3", 0.0, 0.0))
     grid = Grid(gate)
     feed = [node for metal in ("Metal3", "Metal4")

@@ -100,7 +100,7 @@ The passives lie around the rows and never over a transistor. The eight 70 um ca
 
 The source of each pair of rows is one Metal2 sheet across both rows and their gate zone, with Metal3 and Metal4 over it. Metal5 and TopMetal1 plates cover the whole array and carry the source to the SRC pin at the centre of the TopMetal1 plate. The gate runs along each gate zone on Metal1 and rises at a pad under a Metal3 and Metal4 spine on the vertical centre line. A Metal4 line feeds the spine at the core's centre and leaves along the central cascode zone, so neither feed cuts the source plates. The drain straps run on Metal2 high on the strip to a collector on the right, with no source plate above them, and the cascode gates run to a collector on the left.
 
-Capacitance-only extraction does not see strap resistance, so `layout/straps.py` computes it from the GDS. It traces the SRC and gate nets from Metal1 to TopMetal2, rasters each metal into 0.41 um cells with the kit's typical sheet resistance, counts the cuts in each cell, and solves the network for the resistance from each finger to its feed with every other finger open. The source figure starts on Metal2 above the finger's contact column and ends at the SRC pin. The gate figure starts at the finger's poly contact on Metal1 and ends where the feed line leaves the spine. A finger's own contact column (7 contacts and 3 Via1) and its gate contact are printed apart, and two fingers share each. The `straps` bench runs the script after checking that the extracted netlist holds the same 120 input fingers.
+Capacitance-only extraction does not see strap resistance, so `layout/straps.py` computes it from the GDS. It traces the SRC and gate nets from Metal1 to TopMetal2, rasters each metal into 0.41 um cells with the kit's typical sheet resistance, counts the cuts in each cell, and solves the network for the resistance from each finger to its feed with every other finger open. The source figure starts on Metal2 above the finger's contact column and ends at the SRC pin. The gate figure starts at the finger's poly contact on Metal1 and ends where the feed line leaves the spine. A finger's own contact column (7 contacts and 3 Via1) and its gate contact are printed apart, and two fingers share each. The `straps` bench runs the script after checking that the extracted netlist holds the same 120 input fingers, and `tests/test_straps.py` holds the network to hand-computed bars and via arrays.
 
 | figure | value | meaning |
 |---|---|---|
