@@ -1,4 +1,4 @@
-"""Stability of the schematic core."""
+"""Stability and gain of the schematic core."""
 
 import os
 import re
@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from kabel import MeasurementError
 from kabel.ports import check_ports
 from kabel.spice import read_figures
-from rf_post import stability_figures
+from rf_post import band_figures, stability_figures
 
 
 def main():
@@ -46,6 +46,7 @@ def main():
         raise MeasurementError(f"ngspice exited with {result.returncode}, see {log}")
     read_figures(log, ["m1_id_ma"])
 
+    band_figures(run)
     stability_figures(run)
 
 
