@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second set of cases came later from reading the plan. The table gives each case, its severity, the fix in the design and the test or run that covers it. Where the covering run belongs to later work (layout, model), the row says so.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second set of cases (S1, S2) came later from reading the plan, and a second round on the layout, gain and model plan gave L1 to L4. The table gives each case, its severity, the fix in the design and the test or run that covers it. Where the covering run belongs to later work (layout, model), the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - rfmode=1 adds about 40 ohm of gate resistance to each instance, so one 120-finger instance reads NF 2.75 dB. Capacitance-only extraction never sees the gate and source straps.
      - serious
      - The input stage is 120 single-finger M1 and M2 pairs, which the model gives 86 ohm each (0.72 ohm over 120). Strap resistance comes with the layout script.
-     - rf bench, nf row. The straps bench in ``signoff/lna_core.toml`` holds the source strap to 0.2 ohm and the spread of source and gate strap resistance over the fingers. The schematic against extracted comparison is not run yet.
+     - rf bench, nf row. The straps bench in ``signoff/lna_core.toml`` holds the source strap to 0.2 ohm and the spread of source and gate strap resistance over the fingers. The rf_schematic bench prints the schematic's S21 and S11 beside the rf bench's extracted figures at every corner.
    * - R8
      - A model whose gm feeds only the tank reads IIP3 about 2.6 dB low, because the third-order current in the circuit returns through Ls.
      - serious
@@ -65,5 +65,25 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S2
      - The uncontacted cascode diffusion gives each finger pair a middle net of its own, so 12 units of ng = 10 can't match the drawn core in LVS.
      - serious
-     - The input stage is written as 120 single-finger pairs, each with its own cascode node and hand-given junction areas. The drawn finger's gate resistance is compared with the model's 86 ohm when the core is drawn.
-     - LVS of the drawn core, not built yet (listed in ``signoff/pending``)
+     - The input stage is written as 120 single-finger pairs, each with its own cascode node and hand-given junction areas. The drawn pairs share source and drain contacts exactly as the hand-given junction areas assume, and Magic extracts the same areas.
+     - LVS of the drawn core in ``signoff/lna_core.toml``, and the gate_head fault, which LVS must catch
+   * - L1
+     - The extracted devices carry pre_layout=0, so M1's gate capacitance falls by about a quarter and the match tuned on the schematic reads S11 near -8 dB at the band edge.
+     - serious
+     - Lg and Ls, both off the core, were retuned on the extracted netlist: Lg 16.5 nH and Ls 0.6 nH. The gate bench prints the gate node's capacitance (540 fF extracted at tt, 659 fF on the schematic), and S11 stays below -8 dB across the band with either. The stretch S21 on the extracted core is reported beside the schematic's.
+     - rf bench, row s11 at both band edges at every corner on the extracted core; gate bench; rf_schematic bench's S21 and S11
+   * - L2
+     - Once the core is drawn, a fault that patches only ``ip/`` no longer reaches the extracted netlist, so the swapped divider would go uncaught.
+     - serious
+     - The swapped-divider patch changes the layout script as well as the schematic and carries ``build = "make layout"``. The layout fault (gate_head) does the same.
+     - faults check of ``signoff run`` on both configurations, with the layout key set
+   * - L3
+     - LVS refuses cparasitic, so the schematic stability rows would lose their wire loads when the loads leave the core.
+     - minor
+     - The estimated loads live in ``ip/lna_core_wires.spice``, which only the rf_schematic bench includes.
+     - rf_schematic bench, rows k_schematic and delta_schematic
+   * - L4
+     - A model fitted from gm and g3 alone misses the g2 term that the current through Ls mixes back, so its IIP3 can be 1 to 2 dB off.
+     - minor
+     - The model is to be fitted with g2 from the same DC sweep and to keep the low-frequency gate path, with a transistor two-tone run recorded beside it.
+     - model bench, not built yet (listed in ``signoff/pending``)

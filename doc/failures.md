@@ -22,12 +22,26 @@ With Rbig = 20 kohm the supply current settled within 1% in 342 ns at tt and 415
 
 The first whole `signoff run` stopped the function bench at ss_cold after 20 minutes. The same deck ran the settling phase in 20 s at tt and in 6 minutes at ss_cold, with a similar number of Newton iterations. Runs of 100 ns at the tt process showed 5 ms an iteration at -20 C and 34 ms at -40 C, most of it in ngspice's own matrix code, and the slowdown vanished when any one rppd was swapped for an ideal resistor. The deck now selects KLU, which took 2.6 ms an iteration at -40 C, and ss_cold runs in 2.2 minutes. The gain at tt moved by less than 0.02 dB against the AC S21.
 
-## Stretch gain of 18 dB not reached
+## Stretch gain of 18 dB on the schematic
 
-The stretch row asks S21 of 18 dB at tt. It gates nothing and stands printed as missed.
+The stretch row asks S21 of 18 dB at tt. It gates nothing. It was missed on the schematic and is met on the extracted core (attempt 2).
 
 Attempt 1: Nelder-Mead search over Lg (8 to 22 nH), Ls (0.5 to 2 nH), Ld (5 to 6 nH), Cd, C1 and C2, with S11 held below -14 dB, S12 below -35 dB and NF below 1.3 dB. Best 16.7 dB, with Ld at its 6 nH bound. The cause is the tank's loss resistance of about 190 ohm, Ld's Rp (310 ohm) in parallel with the biased cascode's output (about 450 ohm, measured as the tank's impedance with the stage biased and unbiased), at Gm near 65 mS for 5.25 mA. More gain needs more current (power is 6.4 mW against 13 mW) or a larger Ld.
+
+Attempt 2, on the extracted core: with the match retuned there (Lg 16.5 nH, Ls 0.6 nH, see the next entries), S21 at tt reads 19.01 dB with the same 100 uA and Ld, so no power was spent. The gain comes partly from the smaller Ls and partly from the smaller gate capacitance of the extracted devices (pre_layout=0): the schematic core with the same off-core parts reads 17.6 dB. `signoff sim signoff/lna.toml rf --corner tt` and `rf_schematic --corner tt`, 2026-12-24. The row is met on the extracted core, which is where the specification judges it.
 
 ## Noise plot missing after the S-parameter runs
 
 The rf deck first read the noise spectrum with `setplot noise1`, which failed because ngspice had already numbered the noise plots after the `.sp` runs. The deck now takes the plot before the integrated noise with `setplot previous`.
+
+## Source-to-tank capacitance of the first drawn core
+
+The first drawing ran the drain strap beside the source sheet, and extraction gave 53 fF between SRC and TANK. That capacitance closes a loop around M1 and M2 through Ls, and the least K fell toward 1 near 10 GHz. The drain strap was moved high on the strip with no source plate over it, which left 35 fF, mostly the source and drain contact columns side by side at the 0.82 um pair pitch. In a run of the tt deck outside signoff, removing the remaining 35 fF raised the least K from 1.12 to 1.76.
+
+## Match and stability on the extracted core with the schematic's coils
+
+With the schematic's Lg (15.6 nH) and Ls (0.9 nH), the extracted core read S11 -9.9 dB at 1.565 GHz at ss_hot and the least K 1.01 at 10 GHz at ss_cold (`signoff sim signoff/lna.toml rf` at each corner). The extracted devices carry pre_layout=0, and the gate node falls from 659 to 540 fF (gate bench at tt), so the input loop resonates high. K near 10 GHz fell with Ls: at ss_cold, Ls of 1.2, 0.9 and 0.6 nH gave 0.93, 1.01 and 1.20, because the source coil carries the feedback of the SRC-to-TANK capacitance. Ls was cut to 0.6 nH and Lg retuned to 16.5 nH. The extracted core then reads S11 at most -10.4 dB, K at least 1.22 and S12 at most -32.4 dB over the four corners, and the schematic with the same coils keeps S11 at or below -8.7 dB at tt, ss_hot and ss_cold (rf_schematic bench).
+
+## M1's Vds probe on the extracted netlist
+
+The rf bench read M1's drain as `xdut.xcore.xstage.xu1.n1`, a schematic name. The extracted netlist is flat, and the 120 uncontacted cascode nodes carry no metal, so extraction named them by position and the probe failed. One cascode diffusion now carries the label `xstage/xu1/n1` on Activ, and the post script reads that node from the operating point under either name.
