@@ -1,6 +1,6 @@
 # Crossings of the supply and temperature ranges
 
-kabel is signed off at four corners in CI: tt, ss_hot (ss, 1.08 V, 125 C), ss_cold (ss, 1.08 V, -40 C) and ff_cold (ff, 1.32 V, -40 C). The specification's ranges of 1.08 to 1.32 V and -40 to 125 C also allow corners that cross process, supply, temperature and the passives in other ways. Five of them are run outside CI with the rf and function benches, and every binding row of the specification that these benches print is met at each of them.
+kabel is signed off at four corners in CI: tt, ss_hot (ss, 1.08 V, 125 C), ss_cold (ss, 1.08 V, -40 C) and ff_cold (ff, 1.32 V, -40 C). The specification's ranges of 1.08 to 1.32 V and -40 to 125 C also allow corners that cross process, supply, temperature and the passives in other ways. Five of them are run outside CI with the rf and function benches, and every binding row of the specification that these benches print is met at each of them on the extracted core.
 
 ## Corners
 
@@ -25,11 +25,11 @@ The corners are in `crossings/lna.toml`. It includes the sign-off configuration,
 | `make crossings` | runs the rf and function benches at each corner, one after the other, and prints the figures |
 | `make -j2 crossings` | the same, two benches at a time |
 
-Each run is `signoff sim crossings/lna.toml BENCH --corner CORNER --samples 0 --out build/crossings/CORNER/BENCH`, and its output goes to `build/crossings/CORNER/BENCH.log`. signoff exits with an error when a row is missed or a run fails. Every run goes ahead regardless, and the target then fails, naming each such run. A missed stretch row gates nothing (S21 of 18 dB is missed at every crossing).
+Each run is `signoff sim crossings/lna.toml BENCH --corner CORNER --samples 0 --out build/crossings/CORNER/BENCH`, and its output goes to `build/crossings/CORNER/BENCH.log`. signoff exits with an error when a row is missed or a run fails. Every run goes ahead regardless, and the target then fails, naming each such run.
 
 ## Results
 
-The figures come from `make -j2 crossings` on 2026-12-24, at the commit before the one that added this record, and `signoff sim` judged every binding row of both benches as met. They are on the schematic core with junction areas, because the core is not drawn yet. The rf and function benches of that commit carry no estimated wire loads, which only the schematic stability bench adds.
+The figures come from `make -j2 crossings` on 2026-12-24, at the commit before the one that gave this record its present figures. `signoff sim` judged every binding row of both benches as met. They are on the extracted core with the lumped coils (Lg 16.5 nH, Ls 0.6 nH, Ld 6 nH), because the sign-off configuration that `crossings/lna.toml` includes simulates the netlist extracted from the drawn core.
 
 ### rf bench
 
@@ -38,13 +38,13 @@ S11 is the worst value over 1.565 to 1.585 GHz, and K and |delta| are the worst 
 | corner | NF (dB) | S21 (dB) | S11 (dB) | S12 (dB) | K | abs(delta) | M1 current (mA) | M1 Vds (V) |
 |---|---|---|---|---|---|---|---|---|
 | limit | at most 3.5 | at least 13 | at most -8 | at most -30 | above 1 | below 1 | | |
-| ff_hot_1v08 | 1.352 | 16.119 | -14.012 | -33.227 | 2.2212 | 0.9908 | 5.5652 | 0.52874 |
-| ss_bcs_cold | 0.804 | 16.915 | -15.431 | -37.774 | 2.6677 | 0.9921 | 4.8523 | 0.48511 |
-| ss_bcs_hot | 1.372 | 16.194 | -12.934 | -34.559 | 2.4049 | 0.991 | 5.2657 | 0.54608 |
-| ff_wcs_cold | 0.772 | 16.97 | -19.586 | -36.525 | 2.4028 | 0.9931 | 5.3245 | 0.56977 |
-| ff_wcs_hot | 1.291 | 16.43 | -17.193 | -33.393 | 2.1545 | 0.9923 | 5.9081 | 0.6326 |
+| ff_hot_1v08 | 1.256 | 18.344 | -9.713 | -31.641 | 1.4378 | 0.9936 | 5.7483 | 0.5286 |
+| ss_bcs_cold | 0.745 | 19.185 | -10.82 | -34.261 | 1.2123 | 0.9947 | 5.0275 | 0.485 |
+| ss_bcs_hot | 1.274 | 18.36 | -9.13 | -32.338 | 1.3675 | 0.9942 | 5.4322 | 0.546 |
+| ff_wcs_cold | 0.711 | 19.238 | -13.25 | -33.779 | 1.2868 | 0.995 | 5.5262 | 0.5696 |
+| ff_wcs_hot | 1.197 | 18.625 | -11.752 | -31.78 | 1.4408 | 0.9946 | 6.1089 | 0.6325 |
 
-The least margin is in S11, -12.9 dB at the lower band edge at ss_bcs_hot. |delta| peaks at 10 GHz at every corner, as it does at the CI corners.
+The least margins are S11, -9.1 dB at the lower band edge at ss_bcs_hot, and S12, -31.6 dB at ff_hot_1v08. K and |delta| reach their worst at 10 GHz at every corner, as they do at the CI corners.
 
 ### function bench
 
@@ -53,22 +53,24 @@ The gain is that of a -40 dBm tone at 1.575 GHz after enable, and the idle curre
 | corner | idle current (mA) | enable time (ns) | gain (dB) | power (mW) |
 |---|---|---|---|---|
 | limit | at most 0.2 | | at least 13 | |
-| ff_hot_1v08 | 0.1054 | 147.54 | 16.112 | 6.1224 |
-| ss_bcs_cold | 0.1 | 161.08 | 16.907 | 5.9485 |
-| ss_bcs_hot | 0.1002 | 154.07 | 16.191 | 6.4436 |
-| ff_wcs_cold | 0.1 | 215.03 | 16.95 | 6.5151 |
-| ff_wcs_hot | 0.1052 | 204.14 | 16.415 | 7.2145 |
+| ff_hot_1v08 | 0.1054 | 143.98 | 18.338 | 6.3234 |
+| ss_bcs_cold | 0.1 | 157.1 | 19.177 | 6.1627 |
+| ss_bcs_hot | 0.1002 | 150.62 | 18.358 | 6.6468 |
+| ff_wcs_cold | 0.1 | 210.48 | 19.219 | 6.7611 |
+| ff_wcs_hot | 0.1052 | 200.18 | 18.611 | 7.459 |
 
 ### Run times
 
-Times are from the same run, with two benches at a time on an 8-core machine.
+Times are from the same run, with two benches at a time on an 8-core machine. The whole target took 8.4 minutes.
 
 | corner | rf (s) | function (s) |
 |---|---|---|
-| ff_hot_1v08 | 8 | 130 |
-| ss_bcs_cold | 88 | 129 |
-| ss_bcs_hot | 9 | 130 |
-| ff_wcs_cold | 12 | 121 |
-| ff_wcs_hot | 7 | 121 |
+| ff_hot_1v08 | 11 | 181 |
+| ss_bcs_cold | 21 | 175 |
+| ss_bcs_hot | 13 | 150 |
+| ff_wcs_cold | 11 | 154 |
+| ff_wcs_hot | 7 | 151 |
 
-The whole target took 6.6 minutes. Each analysis of the rf bench at ss_bcs_cold runs about ten times slower than at the other crossings. The cause has not been looked into.
+### Before the core was drawn
+
+The crossings were first run on the schematic core with junction areas and no wire loads, with the coils then in use (Lg 15.6 nH, Ls 0.9 nH), also with `make -j2 crossings` on 2026-12-24. Every binding row was met there too. The least margin was S11, -12.9 dB at ss_bcs_hot, and S21 lay between 16.1 and 17.0 dB.
