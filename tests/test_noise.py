@@ -22,37 +22,26 @@ def measure(ngspice, case, temp):
     return noise_figure(data["inoise_spectrum"][grid_index(data["scale"], CENTER)])
 
 
+# The rf bench takes .noise through its .sp port sources, whose z0 is the
+# noiseless source and load. The other decks use noisy=0 resistors.
+DECKS = {"resistors": ("thru.sp", "pad6.sp"), "port sources": ("thru_ports.sp", "pad6_ports.sp")}
+
+
+@pytest.mark.parametrize("ports", DECKS)
 @pytest.mark.parametrize("temp", [-40, 27, 125])
-def test_thru(ngspice, temp):
-    nf = measure(ngspice, "thru.sp", temp)
-    print(f"thru at {temp} C: NF {nf:.4f} dB")
+def test_thru(ngspice, ports, temp):
+    nf = measure(ngspice, DECKS[ports][0], temp)
+    print(f"thru between {ports} at {temp} C: NF {nf:.4f} dB")
     assert abs(nf) < 0.01
 
 
 # The pad's loss is exactly 4 in power, and F = 1 + (L - 1) T / T0.
-@pytest.mark.parametrize("temp, expected", [(16.85, 6.02), (27, 6.13)])
-def test_pad(ngspice, temp, expected):
-    nf = measure(ngspice, "pad6.sp", temp)
-    theory = 10 * math.log10(1 + 3 * (temp + 273.15) / 290)
-    print(f"pad at {temp} C: NF {nf:.4f} dB, theory {theory:.4f} dB")
-    assert abs(nf - expected) < 0.01
-    assert abs(nf - theory) < 0.01
-
-
-# The rf bench takes .noise through its .sp port sources, whose z0 is the
-# noiseless source and load.
-@pytest.mark.parametrize("temp", [-40, 27, 125])
-def test_thru_ports(ngspice, temp):
-    nf = measure(ngspice, "thru_ports.sp", temp)
-    print(f"thru between port sources at {temp} C: NF {nf:.4f} dB")
-    assert abs(nf) < 0.01
-
-
+@pytest.mark.parametrize("ports", DECKS)
 @pytest.mark.parametrize("temp, expected", [(16.85, 6.0206), (27, 6.1331)])
-def test_pad_ports(ngspice, temp, expected):
-    nf = measure(ngspice, "pad6_ports.sp", temp)
+def test_pad(ngspice, ports, temp, expected):
+    nf = measure(ngspice, DECKS[ports][1], temp)
     theory = 10 * math.log10(1 + 3 * (temp + 273.15) / 290)
-    print(f"pad between port sources at {temp} C: NF {nf:.4f} dB, theory {theory:.4f} dB")
+    print(f"pad between {ports} at {temp} C: NF {nf:.4f} dB, theory {theory:.4f} dB")
     assert abs(nf - expected) < 0.001
     assert abs(nf - theory) < 0.001
 

@@ -16,35 +16,48 @@ kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive 
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every figure comes from transistors in ngspice on the schematic core with estimated wire loads, because `signoff/lna.toml` does not simulate the drawn core yet (its figures are in Drawn core below). The run that made them is `signoff run signoff/lna.toml` from `.ci/run` in a fresh clone on 2026-12-23, at the commit before the one that added this table (the circuit and benches are the same). Its verdict was SIGNOFF OPEN, with the rows and parts listed in `signoff/pending`.
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlist extracted from the drawn core (capacitance only), with the lumped coils Lg 16.5 nH, Ls 0.6 nH and Ld 6 nH. The run that made them is `.ci/run` in a fresh clone on 2026-12-24, at the commit before the one that gave this table its figures. `signoff run signoff/lna.toml` ended in SIGNOFF OPEN, open only on the model's rows in `signoff/pending`, and `signoff run signoff/lna_core.toml` ended in SIGNOFF PASS.
 
 | row | limit | worst | at | from |
 |---|---|---|---|---|
-| NF at 1.575 GHz (.noise) | at most 3.5 dB | 1.33 dB | ss_hot | schematic |
-| S21 at 1.575 GHz | at least 13 dB | 15.81 dB | ss_hot | schematic |
-| S11, 1.565 to 1.585 GHz | at most -8 dB | -13.89 dB | ss_hot | schematic |
-| S12 at 1.575 GHz | at most -30 dB | -34.87 dB | ss_hot | schematic |
-| K, 0.1 to 10 GHz | above 1 | 2.41 | tt | schematic |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.994 | ss_cold | schematic |
-| power at tt, bias included | at most 13 mW | 6.43 mW | tt | schematic, transient |
-| gain of a -40 dBm tone after enable, tt | at least 13 dB | 16.61 dB | tt | schematic, transient |
-| gain of a -40 dBm tone after enable | at least 13 dB | 15.79 dB | ss_hot | schematic, transient |
-| supply current with EN low | at most 0.2 mA | 0.100 mA | ss_hot | schematic, transient |
-| NF over 16 mismatch samples | at most 3.5 dB | 1.01 dB | tt | schematic |
-| S21 over 16 mismatch samples | at least 13 dB | 16.47 dB | tt | schematic |
+| NF at 1.575 GHz (.noise) | at most 3.5 dB | 1.24 dB | ss_hot | extracted |
+| S21 at 1.575 GHz | at least 13 dB | 18.10 dB | ss_hot | extracted |
+| S11, 1.565 to 1.585 GHz | at most -8 dB | -10.44 dB | ss_hot | extracted |
+| S12 at 1.575 GHz | at most -30 dB | -32.37 dB | ss_hot | extracted |
+| K, 0.1 to 10 GHz | above 1 | 1.216 | ss_cold | extracted |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.995 | ss_cold | extracted |
+| K, 0.1 to 10 GHz | above 1 | 2.44 | tt | schematic with wire loads |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.994 | ss_cold | schematic with wire loads |
+| power at tt, bias included | at most 13 mW | 6.65 mW | tt | extracted, transient |
+| gain of a -40 dBm tone after enable, tt | at least 13 dB | 19.00 dB | tt | extracted, transient |
+| gain of a -40 dBm tone after enable | at least 13 dB | 18.09 dB | ss_hot | extracted, transient |
+| supply current with EN low | at most 0.2 mA | 0.100 mA | ss_hot | extracted, transient |
+| NF over 16 mismatch samples | at most 3.5 dB | 0.95 dB | tt | extracted |
+| S21 over 16 mismatch samples | at least 13 dB | 18.82 dB | tt | extracted |
 | IIP3 (model) | at least -12 dBm | not built | | model |
 | model S21 against transistors | within 1 dB | not built | | model |
-| NF, stretch | at most 2.5 dB | 1.00 dB | tt | schematic |
-| S21, stretch | at least 18 dB | 16.63 dB, missed | tt | schematic |
+| NF, stretch | at most 2.5 dB | 0.93 dB | tt | extracted |
+| S21, stretch | at least 18 dB | 19.01 dB | tt | extracted |
 
-The same run gives these operating figures. The enable time is from EN at half supply until the supply current stays within 1% of its final value.
+The least K and the greatest |delta| fall at 10 GHz at every corner, where both ports are almost lossless. The extracted gate node is smaller than the schematic's, because the extracted devices carry pre_layout=0, so part of the stretch gain comes from the extraction. The rf_schematic bench gives the schematic core with the same coils for comparison, and the gate bench (`signoff sim signoff/lna.toml gate --corner tt`, with `--schematic` for the schematic) gives the gate node's capacitance.
 
-| corner | M1 current | M1 Vds | enable time |
-|---|---|---|---|
-| tt (1.2 V, 27 C) | 5.25 mA | 0.55 V | 185 ns |
-| ss_hot (1.08 V, 125 C) | 4.93 mA | 0.44 V | 217 ns |
-| ss_cold (1.08 V, -40 C) | 4.56 mA | 0.38 V | 226 ns |
-| ff_cold (1.32 V, -40 C) | 5.61 mA | 0.68 V | 156 ns |
+| corner | S21 extracted | S21 schematic | S11 extracted | S11 schematic |
+|---|---|---|---|---|
+| tt | 19.01 dB | 17.59 dB | -11.41 dB | -9.29 dB |
+| ss_hot | 18.10 dB | 16.66 dB | -10.44 dB | -8.92 dB |
+| ss_cold | 18.92 dB | 17.42 dB | -12.20 dB | -8.69 dB |
+| ff_cold | 19.47 dB | 18.07 dB | -11.74 dB | -9.50 dB |
+
+The gate node reads 540 fF extracted and 659 fF on the schematic at tt. The same CI run gives these operating figures. The enable time is from EN at half supply until the supply current stays within 1% of its final value, and the function bench's run time is that of the extracted core with four corners run side by side on 8 cores.
+
+| corner | M1 current | M1 Vds | enable time | function bench run time |
+|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 5.43 mA | 0.55 V | 180 ns | 198 s |
+| ss_hot (1.08 V, 125 C) | 5.08 mA | 0.44 V | 210 ns | 177 s |
+| ss_cold (1.08 V, -40 C) | 4.72 mA | 0.38 V | 219 ns | 192 s |
+| ff_cold (1.32 V, -40 C) | 5.82 mA | 0.68 V | 150 ns | 198 s |
+
+The whole `.ci/run` took 5.0 minutes. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges, and every binding row is met there on the extracted core.
 
 ## Ports
 
@@ -73,12 +86,14 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches and the planted fault. Rows that are not met or not built stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN until they are closed.
+The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches and the swapped-divider fault. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. Both faults patch the layout script and rebuild the GDS, because every row simulates the extracted netlist. Rows that are not met or not built stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN until they are closed.
 
 | bench | kind | figures |
 |---|---|---|
 | rf | deck `benches/rf.sp`, post `benches/rf_post.py` | S-parameters from `.sp` with port sources, K and delta over 0.1 to 10 GHz, NF from `.noise`, M1's current and Vds |
-| rf_schematic | command `benches/rf_schematic.py` | K and delta of the schematic core |
+| rf_schematic | command `benches/rf_schematic.py` | K, delta, S21 and S11 of the schematic core with its estimated wire loads |
+| gate | deck `benches/gate.sp` | capacitance of M1's gate node at 1.575 GHz, printed by `signoff sim` (no row) |
+| rules | command `layout/rule_measures.py` | LU.b distance and wide-line spaces on the GDS |
 | function | deck `benches/function.sp`, post `benches/function_post.py` | idle current with EN low, enable time, gain of a -40 dBm tone over two 63-cycle windows, power |
 
 NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise of `.noise`, with a noiseless source and load, so it follows its definition at every corner.
@@ -114,18 +129,9 @@ Capacitance-only extraction does not see strap resistance, so `layout/straps.py`
 
 The sheet and cut resistances are the kit's typical figures from its Magic extraction rules: Metal1 110 mohm/sq, Metal2 to Metal5 88, TopMetal1 18 and TopMetal2 11; a contact 17 ohm, Via1 to Via4 9 ohm, TopVia1 2.2 ohm and TopVia2 1.1 ohm.
 
-### Extracted core
+### Layout figures
 
-These figures come from `signoff run -j 3 signoff/lna_core.toml` on the extracted core, with Lg, Ls and Ld as tuned on the schematic. S11 has moved because the extracted devices carry pre_layout=0, which removes part of M1's gate capacitance, and the match is to be retuned on the extracted netlist. The least K falls at 10 GHz at every corner. The extracted netlist holds about 35 fF between SRC and TANK (the contact columns side by side, and the source sheet beside the drain strap) and about 6 fF between the gate and TANK. In a run of the tt deck outside signoff, removing the first raised the least K from 1.12 to 1.76, and removing the second moved S12 from -33.5 to -39.3 dB.
-
-| corner | NF | S21 | S11, worst in band | S12 | least K (at 10 GHz) | M1 Vds |
-|---|---|---|---|---|---|---|
-| tt | 0.96 dB | 17.57 dB | -10.74 dB | -33.49 dB | 1.12 | 0.55 V |
-| ss_hot | 1.28 dB | 16.76 dB | -9.88 dB | -32.93 dB | 1.16 | 0.44 V |
-| ss_cold | 0.74 dB | 17.54 dB | -11.79 dB | -34.82 dB | 1.01 | 0.38 V |
-| ff_cold | 0.75 dB | 17.95 dB | -11.13 dB | -34.15 dB | 1.08 | 0.68 V |
-
-S11 is worst at the lower band edge (1.565 GHz) at every corner, and the greatest |delta| is 0.998 (ss_cold, 10 GHz). Only the NF row and the strap rows are judged in this configuration; the other rows of the specification are still judged on the schematic in `signoff/lna.toml`. The core's area as signoff reports it (`lna_core.area_um2`) is 84,960 um^2.
+The core covers 84,960 um^2 (`lna_core.area_um2`, reported only). Its extracted wiring holds about 35 fF between SRC and TANK, from the source and drain contact columns side by side, and about 6 fF between the gate and TANK. The first limits K near 10 GHz and the second sets S12, so Ls was kept small (Design failures, "Match and stability on the extracted core with the schematic's coils"). `layout/rule_measures.py` measures two of the kit's rules on the GDS, and the rules bench of `signoff/lna.toml` holds them: the farthest N+ area outside a well lies 13.4 um from a contacted substrate tie (LU.b, at most 20 um), and no space beside a wide line on Metal1 to Metal5 or TopMetal2 is below its rule. Its check is not shielded, so it also sees two wide lines facing each other, which the kit's own deck did not flag on small test cases.
 
 ## Files
 
@@ -134,8 +140,8 @@ S11 is worst at the lower band edge (1.565 GHz) at every corner, and the greates
 | `ip/` | one SPICE subcircuit per block: input stage, bias, output match, decoupling, the core, the lumped coil and the amplifier with Ls and Ld |
 | `benches/` | ngspice decks, the board and package model, post scripts |
 | `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements |
-| `layout/` | the core's layout script, the strap resistance script and the picture script |
-| `tests/` | measurement tests, their decks in `tests/cases/`, the planted fault in `tests/faults/` |
+| `layout/` | the core's layout script, the strap resistance and rule measure scripts, and the picture script |
+| `tests/` | measurement and layout script tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `crossings/` | configuration of the crossings, which includes the sign-off configuration and adds corners |
-| `doc/` | design review table, design failures the record of the crossings and the picture of the drawn core |
+| `doc/` | design review table, design failures, the record of the crossings and the picture of the drawn core |
