@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R2
      - Lg is sized as if Cin added capacitance, so the input loop resonates near 1.70 GHz and S11 reaches -8.1 dB at the band edge.
      - serious
-     - Lg, Ls and the output network were tuned together on the whole input loop. Lg is 15.6 nH.
+     - Lg, Ls and the output network were tuned together on the whole input loop, and Lg and Ls were retuned on the extracted core (Lg 16.5 nH, Ls 0.6 nH).
      - rf bench, rows s11 at every corner and over mismatch
    * - R3
      - The 150 fF pad and M1's Cgd with its Miller factor are left out of the match, so Re(Zin) at RFIN falls to 13 to 18 ohm and S11 reaches -3 dB.

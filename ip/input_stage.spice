@@ -31,7 +31,8 @@ XM2j TANK CASC n10 VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 rfmode=1 as=0.225p ps=2.
 
 * twelve units, 120 fingers, W = 300 um
 * Cgg 0.65 pF and gm 58 mS at 5.25 mA (44 uA a finger, moderate inversion) give
-* fT near 14 GHz, and Re(Zin) = 50 ohm with Ls = 0.9 nH after the input shunts.
+* fT near 14 GHz. The extracted devices lose part of Cgg (the gate node reads
+* 540 fF against 659 fF), so Re(Zin) = 50 ohm takes Ls = 0.6 nH there.
 .subckt input_stage TANK GATE SRC CASC VSS
 Xu1 TANK GATE SRC CASC VSS input_unit
 Xu2 TANK GATE SRC CASC VSS input_unit
