@@ -7,7 +7,7 @@ CROSSINGS_CONFIG := crossings/lna.toml
 CROSSINGS := ff_hot_1v08 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,rf function,build/crossings/$(corner)/$(bench).log))
 
-.PHONY: all venv table test signoff layout picture crossings clean FORCE
+.PHONY: all venv table test signoff model layout picture crossings clean FORCE
 
 all: table
 
@@ -32,6 +32,13 @@ test: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# behavioural model
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # drawn core
 layout:

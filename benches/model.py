@@ -1,0 +1,211 @@
+"""Fitted behavioural model of the amplifier."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kabel import MeasurementError
+from kabel.model import LINEAR, PORTS, fit_admittance, fit_transfer
+from kabel.noise import noise_figure
+from kabel.rf import grid_index
+from kabel.spice import read_figures, read_wrdata
+from kabel.twotone import available_dbm, intercept, tone_amplitudes, two_tone_levels
+
+DECKS = ROOT / "benches" / "model"
+CENTRE = 1.575e9
+TONES = (1.575e9, 1.585e9)
+WINDOW = (100e-9, 300e-9)
+LEVELS_DBM = (-35.0, -30.0, -25.0)
+SOURCE = 50.0
+BOLTZMANN = 1.380649e-23
+
+# DC sweep either side of the operating point, and the polynomial's span
+SWEEP = 0.1
+SPAN = 0.04
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def coil(name):
+    """Inductance and Q of one lumped coil of the amplifier."""
+    text = (ROOT / "ip" / "lna.spice").read_text()
+    found = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+coil\s+l=(\S+)\s+q=(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasurementError(f"ip/lna.spice has {len(found)} lines for {name}, expected 1")
+    return spice_number(found[0][0]), spice_number(found[0][1])
+
+
+def fill(template, values):
+    """Fill the @NAME@ fields of a deck template."""
+    text = (DECKS / template).read_text()
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = sorted(set(re.findall(r"@([A-Z0-9_]+)@", text)))
+    if left:
+        raise MeasurementError(f"{template}: fields {', '.join(left)} are not filled")
+    return text
+
+
+def simulate(run, name, text, timeout=900):
+    """Run one deck in the run folder and return its log."""
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    log = run / f"{name}.log"
+    print(f"model: running {name}", file=sys.stderr)
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    return log
+
+
+def amplifier_wrapper(run, netlist):
+    """Write the amplifier with its coils around the extracted core."""
+    text = (ROOT / "ip" / "lna.spice").read_text()
+    text, count = re.subn(r"(?im)^\.include\s+lna_core\.spice\s*$", f".include {netlist}", text)
+    text, coils = re.subn(r"(?im)^\.include\s+coil\.spice\s*$",
+                          f".include {ROOT / 'ip' / 'coil.spice'}", text)
+    if count != 1 or coils != 1:
+        raise MeasurementError("ip/lna.spice must include lna_core.spice and coil.spice once each")
+    path = run / "lna.spice"
+    path.write_text(text)
+    return path
+
+
+def admittance(run):
+    """Admittance matrix over the core's ports, from one AC run a driven port."""
+    currents = [f"i(v{port})" for port in PORTS]
+    columns = []
+    for port in PORTS:
+        data = read_wrdata(run / f"ac_{port}.txt", currents)
+        # A port source's current flows into its positive node, so the current
+        # driven into the core is its negative.
+        columns.append([-data[name] for name in currents])
+    matrix = np.transpose(np.array(columns), (2, 1, 0))
+    return data["scale"], matrix
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    common = {"HEADER": header, "NETLIST": netlist, "COIL": ROOT / "ip" / "coil.spice",
+              "PACKAGE": ROOT / "benches" / "package.spice"}
+
+    # compile the model
+    osdi = run / "lna.osdi"
+    print("model: compiling model/lna.va", file=sys.stderr)
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "lna.va"), "-o", str(osdi)],
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or not osdi.is_file():
+        raise MeasurementError(f"openvaf failed:\n{result.stdout}{result.stderr}")
+
+    # operate the amplifier on transistors
+    wrapper = amplifier_wrapper(run, netlist)
+    log = simulate(run, "amplifier", fill("amplifier.sp", {**common, "LNA": wrapper}))
+    point = read_figures(log, ["vdd_v", "gate_v", "src_v", "tank_v", "ibias_v", "s21_transistors_db"])
+
+    # characterise the core
+    gate = point["gate_v"]
+    log = simulate(run, "core", fill("core.sp", {
+        **common, "GATE": f"{gate:.9g}", "SRC": f"{point['src_v']:.9g}",
+        "TANK": f"{point['tank_v']:.9g}", "IBIAS": f"{point['ibias_v']:.9g}",
+        "VDD": f"{point['vdd_v']:.9g}", "LOW": f"{gate - SWEEP:.6f}", "HIGH": f"{gate + SWEEP:.6f}"}))
+    read_figures(log, [])
+
+    # fit the transfer curve
+    sweep = read_wrdata(run / "dc.txt", ["i(vtank)"])
+    transfer = fit_transfer(sweep["scale"], -sweep["i(vtank)"], gate, SPAN)
+
+    # fit the linear elements
+    frequencies, measured = admittance(run)
+    parameters, error = fit_admittance(frequencies, measured, transfer.gm)
+
+    # fit the channel noise
+    # The drain noise with every port shorted holds M1's channel and the noise
+    # of its gate resistance, which the model carries in rg.
+    noise = read_wrdata(run / "drain_noise.txt", ["onoise_spectrum"], points=3)
+    drain = noise["onoise_spectrum"][grid_index(noise["scale"], CENTRE)] ** 2
+    gamma = drain / (4 * BOLTZMANN * kelvin * transfer.gm) - transfer.gm * parameters["rg"]
+    if not gamma > 0:
+        raise MeasurementError(f"the channel noise fit gave gamma {gamma:.3f}")
+
+    # add the coils
+    ls, ls_q = coil("XLs")
+    ld, ld_q = coil("XLd")
+    card = {**parameters, "gm": transfer.gm, "g2": transfer.g2, "g3": transfer.g3,
+            "gamma": gamma, "ls": ls, "rls": 2 * math.pi * CENTRE * ls / ls_q,
+            "ld": ld, "rld": 2 * math.pi * CENTRE * ld / ld_q}
+    model = {**common, "OSDI": osdi, "CARD": " ".join(f"{name}={value:.9g}" for name, value in card.items())}
+
+    # print the fit
+    print(f"fit_current_ma = {transfer.current * 1e3:.4f}")
+    print(f"fit_gm_ms = {transfer.gm * 1e3:.3f}")
+    print(f"fit_g2_ma_per_v2 = {transfer.g2 * 1e3:.2f}")
+    print(f"fit_g3_ma_per_v3 = {transfer.g3 * 1e3:.2f}")
+    print(f"fit_polynomial_residual = {transfer.residual:.2e}")
+    for name in LINEAR:
+        value = parameters[name]
+        if name.startswith("c"):
+            print(f"fit_{name}_ff = {value * 1e15:.2f}")
+        elif name.startswith("r"):
+            print(f"fit_{name}_ohm = {value:.4g}")
+        else:
+            print(f"fit_{name}_ms = {value * 1e3:.4f}")
+    print(f"fit_gamma = {gamma:.3f}")
+    print(f"fit_admittance_error = {error:.4f}")
+
+    # gain and noise of the model
+    log = simulate(run, "small_signal", fill("small_signal.sp", model))
+    s21_model = read_figures(log, ["s21_model_db"])["s21_model_db"]
+    noise = read_wrdata(run / "model_noise.txt", ["inoise_spectrum"], points=3)
+    print(f"s21_transistors_db = {point['s21_transistors_db']:.3f}")
+    print(f"s21_model_db = {s21_model:.3f}")
+    print(f"s21_error_db = {abs(s21_model - point['s21_transistors_db']):.3f}")
+    print(f"nf_model_db = {noise_figure(noise['inoise_spectrum'][grid_index(noise['scale'], CENTRE)]):.3f}")
+
+    # two tones on the model
+    emfs = [math.sqrt(8 * SOURCE * 1e-3 * 10 ** (level / 10)) for level in LEVELS_DBM]
+    log = simulate(run, "two_tone", fill("two_tone.sp", {
+        **model, **{f"EMF{number}": f"{emf:.9g}" for number, emf in enumerate(emfs, start=1)}}))
+    read_figures(log, [])
+    fundamentals, products = [], []
+    for number, emf in enumerate(emfs, start=1):
+        wave = read_wrdata(run / f"tone{number}.txt", ["v(rfout)"])
+        amplitudes = tone_amplitudes(wave["scale"], wave["v(rfout)"], *TONES, *WINDOW)
+        fundamental, product = two_tone_levels((amplitudes["f1"], amplitudes["f2"]),
+                                               (amplitudes["low"], amplitudes["high"]))
+        fundamentals.append(fundamental)
+        products.append(product)
+        print(f"tone{number}_input_dbm = {available_dbm(emf, SOURCE):.2f}")
+        print(f"tone{number}_fundamental_dbv = {fundamental:.3f}")
+        print(f"tone{number}_im3_dbv = {product:.3f}")
+    result = intercept([available_dbm(emf, SOURCE) for emf in emfs], fundamentals, products)
+    print(f"fundamental_slope = {result.fundamental_slope:.3f}")
+    print(f"im3_slope = {result.im3_slope:.3f}")
+    print(f"iip3_dbm = {result.iip3_dbm:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
