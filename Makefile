@@ -6,8 +6,13 @@ SIM := build/signoff/lna.sim
 CROSSINGS_CONFIG := crossings/lna.toml
 CROSSINGS := ff_hot_1v08 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,rf function,build/crossings/$(corner)/$(bench).log))
+RF_CORNERS := tt ss_hot ss_cold ff_cold
+RF_LOGS := $(foreach corner,$(RF_CORNERS),build/rf/$(corner).log)
+RF_INPUTS := benches/rf.sp benches/rf_post.py benches/package.spice $(wildcard ip/*.spice) \
+	$(addprefix kabel/,__init__.py noise.py ports.py rf.py spice.py worst.py) \
+	$(CONFIG) signoff/lna.limits.toml build/gds/lna_core.gds
 
-.PHONY: all venv table test signoff layout picture crossings clean FORCE
+.PHONY: all venv table test signoff layout picture crossings s2p clean FORCE
 
 all: table
 
@@ -40,6 +45,9 @@ layout:
 picture: layout
 	$(PYTHON_EXE) layout/render.py
 
+build/gds/lna_core.gds: layout/lna_core.py
+	$(PYTHON_EXE) layout/lna_core.py
+
 # crossings outside CI
 # signoff sim exits non-zero on a missed row as well as on a failed run. Every
 # run still goes ahead, so the record is whole, and the target fails at the end
@@ -63,6 +71,34 @@ build/crossings/%.log: FORCE venv
 	echo "crossings: $(notdir $*) at $(patsubst %/,%,$(dir $*)) took $$(( $$(date +%s) - start )) s" >> $@; \
 	echo "crossings: exit $$status" >> $@; \
 	cat $@
+
+# rf runs at the sign-off corners
+# Each run is shared by s2p and plots and reruns only when its inputs change.
+# The log of a run that exited non-zero is dated back to 1970, so the next make
+# runs it again. make -j2 runs two corners at a time.
+RF_STATUS = for log in $(RF_LOGS); do \
+		code=$$(sed -n 's/^rf: exit //p' $$log); \
+		if [ -z "$$code" ]; then echo "rf: $$log did not finish"; status=1; \
+		elif [ "$$code" != 0 ]; then echo "rf: $$log exit $$code (missed row or failed run)"; status=1; fi; \
+	done
+
+build/rf/%.log: $(RF_INPUTS) | .venv/stamp
+	@mkdir -p $(@D)
+	@echo "rf: run at $*"
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) rf --corner $* --samples 0 --out build/rf/$* > $@ 2>&1; \
+	status=$$?; \
+	echo "rf: $* took $$(( $$(date +%s) - start )) s" >> $@; \
+	echo "rf: exit $$status" >> $@; \
+	cat $@; \
+	if [ $$status != 0 ]; then touch -d @0 $@; fi
+
+# Touchstone files from the rf runs
+s2p: $(RF_LOGS)
+	@status=0; \
+	$(PYTHON) benches/s2p.py $(RF_CORNERS) || status=1; \
+	$(RF_STATUS); \
+	exit $$status
 
 FORCE:
 

@@ -81,8 +81,11 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a
 | `make layout` | draws the core into `build/gds/lna_core.gds` with `$PYTHON_EXE` (KLayout's Python, which loads the kit's PCells) |
 | `make picture` | redraws `doc/layout.png` from that GDS |
 | `make crossings` | runs the rf and function benches at the crossings of the supply and temperature ranges that CI does not run (about 7 minutes with `-j2`) |
+| `make s2p` | runs the rf bench at the four corners into `build/rf/` and writes `build/s2p/lna_CORNER.s2p` from each (about 1 minute with `-j2`) |
 
 `.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib, pytest and the klayout package that the strap script reads the GDS with), calls `make test` and `make layout`, then runs `signoff run` on each configuration in `signoff/` and prints the open items.
+
+`make s2p` keeps each corner's rf run in `build/rf/CORNER/` with its log beside it, and runs a corner again only when the deck, the post script, the netlists, the configuration or the GDS change, or when its last run exited non-zero. Each Touchstone file holds the 0.1 to 10 GHz sweep, with the band sweep in place of the wide points inside 1.565 to 1.585 GHz, as real and imaginary parts at 50 ohm. Port 1 is the board input ahead of Lg and port 2 is RFOUT. The target reads every file back and fails if its S21 at 1.575 GHz differs from the bench's `s21_db` by more than 0.01 dB, or if a run exited non-zero.
 
 ## Sign-off
 
@@ -138,8 +141,8 @@ The core covers 84,960 um^2 (`lna_core.area_um2`, reported only). Its extracted 
 | path | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block: input stage, bias, output match, decoupling, the core, the lumped coil and the amplifier with Ls and Ld |
-| `benches/` | ngspice decks, the board and package model, post scripts |
-| `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements |
+| `benches/` | ngspice decks, the board and package model, post scripts, the Touchstone script |
+| `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements, Touchstone files |
 | `layout/` | the core's layout script, the strap resistance and rule measure scripts, and the picture script |
 | `tests/` | measurement and layout script tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
