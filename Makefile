@@ -12,7 +12,7 @@ RF_INPUTS := benches/rf.sp benches/rf_post.py benches/package.spice $(wildcard i
 	$(addprefix kabel/,__init__.py noise.py ports.py rf.py spice.py worst.py) \
 	$(CONFIG) signoff/lna.limits.toml build/gds/lna_core.gds
 
-.PHONY: all venv table test signoff layout picture crossings s2p clean FORCE
+.PHONY: all venv table test signoff layout picture crossings s2p plots clean FORCE
 
 all: table
 
@@ -97,6 +97,13 @@ build/rf/%.log: $(RF_INPUTS) | .venv/stamp
 s2p: $(RF_LOGS)
 	@status=0; \
 	$(PYTHON) benches/s2p.py $(RF_CORNERS) || status=1; \
+	$(RF_STATUS); \
+	exit $$status
+
+# datasheet plots from the rf runs
+plots: $(RF_LOGS)
+	@status=0; \
+	$(PYTHON) doc/plots.py $(RF_CORNERS) || status=1; \
 	$(RF_STATUS); \
 	exit $$status
 

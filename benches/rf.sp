@@ -44,6 +44,16 @@ noise v(rfout) V1 lin 3 1.574G 1.576G
 * noise spectrum, the plot before the totals
 setplot previous
 wrdata noise.txt inoise_spectrum
+
+* S-parameters for the plots
+* Both plot sweeps hold 1.575 GHz, so their curves pass through the row figures.
+sp lin 241 1.0G 2.2G
+wrdata sp_plot.txt S_1_1 S_2_1 S_1_2 S_2_2
+
+* noise for the plots
+noise v(rfout) V1 lin 33 1.2G 2.0G
+setplot previous
+wrdata noise_wide.txt inoise_spectrum
 .endc
 
 .end

@@ -82,10 +82,13 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a
 | `make picture` | redraws `doc/layout.png` from that GDS |
 | `make crossings` | runs the rf and function benches at the crossings of the supply and temperature ranges that CI does not run (about 7 minutes with `-j2`) |
 | `make s2p` | runs the rf bench at the four corners into `build/rf/` and writes `build/s2p/lna_CORNER.s2p` from each (about 1 minute with `-j2`) |
+| `make plots` | draws the rf plots `doc/rf_*.png` from the same runs with `doc/plots.py` |
 
 `.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib, pytest and the klayout package that the strap script reads the GDS with), calls `make test` and `make layout`, then runs `signoff run` on each configuration in `signoff/` and prints the open items.
 
 `make s2p` keeps each corner's rf run in `build/rf/CORNER/` with its log beside it, and runs a corner again only when the deck, the post script, the netlists, the configuration or the GDS change, or when its last run exited non-zero. Each Touchstone file holds the 0.1 to 10 GHz sweep, with the band sweep in place of the wide points inside 1.565 to 1.585 GHz, as real and imaginary parts at 50 ohm. Port 1 is the board input ahead of Lg and port 2 is RFOUT. The target reads every file back and fails if its S21 at 1.575 GHz differs from the bench's `s21_db` by more than 0.01 dB, or if a run exited non-zero.
+
+The rf deck ends with two sweeps that only the plots read: S-parameters from 1.0 to 2.2 GHz in 5 MHz steps (`sp_plot.txt`) and noise from 1.2 to 2.0 GHz in 25 MHz steps (`noise_wide.txt`). They run after the figures' own analyses and leave those figures unchanged. `make plots` draws S21, S11 and S22, NF, K and |delta| at the four corners, one PNG each, and fails if the S21 or NF curve misses its row figure in the run's `values.csv` at 1.575 GHz by more than 0.01 dB.
 
 ## Sign-off
 
@@ -147,4 +150,4 @@ The core covers 84,960 um^2 (`lna_core.area_um2`, reported only). Its extracted 
 | `tests/` | measurement and layout script tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `crossings/` | configuration of the crossings, which includes the sign-off configuration and adds corners |
-| `doc/` | design review table, design failures, the record of the crossings and the picture of the drawn core |
+| `doc/` | design review table, design failures, the record of the crossings, the picture of the drawn core, and the rf plots with their script |
