@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 SIM := build/signoff/lna.sim
 CROSSINGS_CONFIG := crossings/lna.toml
 CROSSINGS := ff_hot_1v08 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
-CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,rf function,build/crossings/$(corner)/$(bench).log))
+CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,rf function model,build/crossings/$(corner)/$(bench).log))
 RF_CORNERS := tt ss_hot ss_cold ff_cold
 RF_LOGS := $(foreach corner,$(RF_CORNERS),build/rf/$(corner).log)
 RF_INPUTS := benches/rf.sp benches/rf_post.py benches/package.spice $(wildcard ip/*.spice) \
@@ -61,7 +61,7 @@ build/gds/lna_core.gds: layout/lna_core.py
 # naming each such run. make -j2 runs two benches at a time.
 crossings: $(CROSSING_LOGS)
 	@echo "crossings: figures"
-	@grep -h -E '^(rf|function) ' $^
+	@grep -h -E '^(rf|function|model) ' $^
 	@failed=0; for log in $^; do \
 		status=$$(sed -n 's/^crossings: exit //p' $$log); \
 		if [ -z "$$status" ]; then echo "crossings: $$log did not finish"; failed=1; \

@@ -14,6 +14,8 @@ kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive 
  50 ohm ---------------- RFOUT -- pad        Cdec 44 pF on VDD   , Rcg and Ccg on M2's gate |
 ```
 
+Datasheet of the kabel GPS L1 low-noise amplifier tells you how to use the amplifier and its behavioural model, and gives the design equations, the sizes and the plots.
+
 ## Results
 
 The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlist extracted from the drawn core (capacitance only), with the lumped coils Lg 16.5 nH, Ls 0.6 nH and Ld 6 nH. The run that made them is `.ci/run` in a fresh clone on 2026-12-24, at the commit before the one that gave this table its figures. `signoff run signoff/lna.toml` ended in SIGNOFF OPEN, open only on the model's rows in `signoff/pending`, and `signoff run signoff/lna_core.toml` ended in SIGNOFF PASS.
@@ -34,8 +36,8 @@ The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_
 | supply current with EN low | at most 0.2 mA | 0.100 mA | ss_hot | extracted, transient |
 | NF over 16 mismatch samples | at most 3.5 dB | 0.95 dB | tt | extracted |
 | S21 over 16 mismatch samples | at least 13 dB | 18.82 dB | tt | extracted |
-| IIP3 (model) | at least -12 dBm | not built | | model |
-| model S21 against transistors | within 1 dB | not built | | model |
+| IIP3, tones at 1.575 and 1.585 GHz | at least -12 dBm | +1.98 dBm | tt | model fitted on the extracted core |
+| model S21 against transistors | within 1 dB | 0.088 dB | ss_hot | model and extracted |
 | NF, stretch | at most 2.5 dB | 0.93 dB | tt | extracted |
 | S21, stretch | at least 18 dB | 19.01 dB | tt | extracted |
 
@@ -71,7 +73,7 @@ The whole `.ci/run` took 5.0 minutes. The crossings of the supply and temperatur
 
 ## Using the project
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. Two commands do all the set-up on a fresh machine:
+You need ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
@@ -80,7 +82,8 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a
 | `make signoff` | runs `signoff run signoff/lna.toml`, every bench at every corner |
 | `make layout` | draws the core into `build/gds/lna_core.gds` with `$PYTHON_EXE` (KLayout's Python, which loads the kit's PCells) |
 | `make picture` | redraws `doc/layout.png` from that GDS |
-| `make crossings` | runs the rf and function benches at the crossings of the supply and temperature ranges that CI does not run (about 7 minutes with `-j2`) |
+| `make model` | compiles `model/lna.va` with OpenVAF into `build/model/lna.osdi` |
+| `make crossings` | runs the rf, function and model benches at the crossings of the supply and temperature ranges that CI does not run (about 9 minutes with `-j2`) |
 | `make s2p` | runs the rf bench at the four corners into `build/rf/` and writes `build/s2p/lna_CORNER.s2p` from each (about 1 minute with `-j2`) |
 | `make plots` | draws the rf plots `doc/rf_*.png` from the same runs with `doc/plots.py` |
 
@@ -92,7 +95,7 @@ The rf deck ends with two sweeps that only the plots read: S-parameters from 1.0
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches and the swapped-divider fault. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. Both faults patch the layout script and rebuild the GDS, because every row simulates the extracted netlist. Rows that are not met or not built stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN until they are closed.
+The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches and two circuit faults. The swapped-divider fault must fail the s21 row, and the coil-loss fault, which leaves every coil with a Q near 5000, must fail the model_s21 row, because the model builds its own coils with the specified Q of 5. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. The faults that touch the drawn core patch the layout script and rebuild the GDS, because every row simulates the extracted netlist. Rows that are not met or not built stand in `signoff/pending` with their reasons, and the run ends in SIGNOFF OPEN while any of them fails.
 
 | bench | kind | figures |
 |---|---|---|
@@ -101,6 +104,7 @@ The project needs `signoff`, the sign-off tool of this design environment, and j
 | gate | deck `benches/gate.sp` | capacitance of M1's gate node at 1.575 GHz, printed by `signoff sim` (no row) |
 | rules | command `layout/rule_measures.py` | LU.b distance and wide-line spaces on the GDS |
 | function | deck `benches/function.sp`, post `benches/function_post.py` | idle current with EN low, enable time, gain of a -40 dBm tone over two 63-cycle windows, power |
+| model | command `benches/model.py`, cell lna_core | the model's fitted parameters, its S21 against the extracted transistors' (`s21_error_db`) and its IIP3 from a two-tone transient (`iip3_dbm`) |
 
 NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise of `.noise`, with a noiseless source and load, so it follows its definition at every corner.
 
@@ -144,10 +148,11 @@ The core covers 84,960 um^2 (`lna_core.area_um2`, reported only). Its extracted 
 | path | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block: input stage, bias, output match, decoupling, the core, the lumped coil and the amplifier with Ls and Ld |
-| `benches/` | ngspice decks, the board and package model, post scripts, the Touchstone script |
-| `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements, Touchstone files |
+| `benches/` | ngspice decks, the board and package model, post scripts, the model bench with its deck templates in `benches/model/`, the Touchstone script |
+| `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements, two-tone intercept, the model's fit, Touchstone files |
+| `model/` | the Verilog-A behavioural model |
 | `layout/` | the core's layout script, the strap resistance and rule measure scripts, and the picture script |
 | `tests/` | measurement and layout script tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `crossings/` | configuration of the crossings, which includes the sign-off configuration and adds corners |
-| `doc/` | design review table, design failures, the record of the crossings, the picture of the drawn core, and the rf plots with their script |
+| `doc/` | the datasheet, design review table, design failures, the record of the crossings, the picture of the drawn core, and the plots with their script |

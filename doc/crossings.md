@@ -1,6 +1,6 @@
 # Crossings of the supply and temperature ranges
 
-kabel is signed off at four corners in CI: tt, ss_hot (ss, 1.08 V, 125 C), ss_cold (ss, 1.08 V, -40 C) and ff_cold (ff, 1.32 V, -40 C). The specification's ranges of 1.08 to 1.32 V and -40 to 125 C also allow corners that cross process, supply, temperature and the passives in other ways. Five of them are run outside CI with the rf and function benches, and every binding row of the specification that these benches print is met at each of them on the extracted core.
+kabel is signed off at four corners in CI: tt, ss_hot (ss, 1.08 V, 125 C), ss_cold (ss, 1.08 V, -40 C) and ff_cold (ff, 1.32 V, -40 C). The specification's ranges of 1.08 to 1.32 V and -40 to 125 C also allow corners that cross process, supply, temperature and the passives in other ways. Five of them are run outside CI with the rf, function and model benches, and every binding row of the specification that these benches print is met at each of them on the extracted core.
 
 ## Corners
 
@@ -22,7 +22,7 @@ The corners are in `crossings/lna.toml`. It includes the sign-off configuration,
 
 | command | what it does |
 |---|---|
-| `make crossings` | runs the rf and function benches at each corner, one after the other, and prints the figures |
+| `make crossings` | runs the rf, function and model benches at each corner, one after the other, and prints the figures |
 | `make -j2 crossings` | the same, two benches at a time |
 
 Each run is `signoff sim crossings/lna.toml BENCH --corner CORNER --samples 0 --out build/crossings/CORNER/BENCH`, and its output goes to `build/crossings/CORNER/BENCH.log`. signoff exits with an error when a row is missed or a run fails. Every run goes ahead regardless, and the target then fails, naming each such run.
@@ -58,6 +58,21 @@ The gain is that of a -40 dBm tone at 1.575 GHz after enable, and the idle curre
 | ss_bcs_hot | 0.1002 | 150.62 | 18.358 | 6.6468 |
 | ff_wcs_cold | 0.1 | 210.48 | 19.219 | 6.7611 |
 | ff_wcs_hot | 0.1052 | 200.18 | 18.611 | 7.459 |
+
+### model bench
+
+The model was fitted at each crossing from the extracted core and run there, as in CI. These figures come from a later run than the two tables above, `make -j3` of the five `build/crossings/CORNER/model.log` targets on 2026-12-24, which took 1.1 minutes.
+
+| corner | IIP3 (dBm) | S21 model (dB) | S21 transistors (dB) | S21 error (dB) | M1 current (mA) | gm (mS) | g3 (mA/V^3) |
+|---|---|---|---|---|---|---|---|
+| limit | at least -12 | | | at most 1 | | | |
+| ff_hot_1v08 | 2.94 | 18.252 | 18.344 | 0.093 | 5.748 | 50.08 | 106.8 |
+| ss_bcs_cold | 3.38 | 19.099 | 19.185 | 0.087 | 5.027 | 57.17 | 139.6 |
+| ss_bcs_hot | 4.85 | 18.263 | 18.360 | 0.097 | 5.432 | 48.45 | 70.4 |
+| ff_wcs_cold | 1.94 | 19.165 | 19.238 | 0.072 | 5.526 | 59.96 | 208.4 |
+| ff_wcs_hot | 2.44 | 18.540 | 18.625 | 0.085 | 6.109 | 52.28 | 123.4 |
+
+The least IIP3 is 1.94 dBm at ff_wcs_cold, where the fast transistors at -40 C carry the largest g3 for their gm.
 
 ### Run times
 

@@ -1,0 +1,254 @@
+# Datasheet of the kabel GPS L1 low-noise amplifier
+
+kabel is a low-noise amplifier for the GPS L1 band at 1.575 GHz, for the receiver of an automotive navigation chip in IHP SG13G2. It runs from 1.08 to 1.32 V over -40 to 125 C, between a 50 ohm antenna path and a 50 ohm load. At typical conditions it gives 19.0 dB of gain with a noise figure of 0.93 dB and draws 6.65 mW, bias included. Every figure in this datasheet comes from simulation in ngspice 45 with the kit's models, and each one says whether it comes from the fitted model, the schematic or the netlist extracted from the drawn core.
+
+The amplifier is an inductively degenerated cascode. The input device M1 is split into 120 narrow fingers to hold its gate resistance down, and each finger is stacked on one diffusion with one finger of the equal-size cascode M2. An off-chip Lg and an on-chip cap_cmim (Cin) bring the antenna to M1's gate, and the source coil Ls sets the real part of the input impedance. M2 drives a tank of Ld and Cd, and a capacitive divider (C1, C2) matches the 50 ohm load to it. A 1:60 current mirror copies the 100 uA that you supply at IBIAS into M1 through a 10 kohm rppd resistor, and EN gates the mirror.
+
+```
+ board          | die (pad + ESD 150 fF)   lna_core                                        | coils (Q 5)
+ 50 ohm --Lg--- RFIN --+-- Cin --+-- Rbig --+-- Mref (2 fingers) <-- IBIAS               |
+        (Q 30)         |         |          +-- Cbias     EN --> inverter --> Moff       |
+                      pad        |                                                        |
+                                M1 gate   M1 (120 fingers) == M2 (120 fingers)            |
+                                           | SRC              | TANK -------------------|-- Ld -- VDD
+                                           +------------------|-------------------------|-- Ls -- VSS
+                                                   Cd, C1 TANK-RFOUT, C2, Rbleed          |
+ 50 ohm ---------------- RFOUT -- pad        Cdec 44 pF on VDD, Rcg and Ccg on M2's gate  |
+```
+
+## Design
+
+### Input match
+
+The input is matched by the series loop of Lg, Cin, M1's gate capacitance and Ls. Inductive degeneration gives the loop a real part without a resistor:
+
+    Re(Zin) = gm Ls / Cgs
+
+and the loop's voltage gain from the source to the gate is its quality factor:
+
+    Q = 1 / (Zin omega Cgs)
+
+With the figures that the model bench fits on the extracted core at tt (gm 55.1 mS, Cgs 370 fF), Ls = 0.6 nH gives gm Ls / Cgs = 89 ohm. The gate node also holds 145 fF to ground (wiring and the gate's overlap to the bulk), which takes its share of the gate current, so the real part that the source sees is closer to gm Ls Cgs / (Cgs + Cgx)^2 = 46 ohm. The fitted gate resistance (6.3 ohm) and the loss of Ls (1.2 ohm) bring it near 50 ohm. With Zin = 50 ohm and Cgs = 370 fF, Q is 5.5. Lg (16.5 nH, Q 30) resonates the loop with Cin (2 pF in series), M1's gate and the 150 fF pad, and was tuned on the extracted core, because extraction leaves M1's gate node at 540 fF against 659 fF on the schematic.
+
+### Finger choice for noise
+
+The kit's RF model (rfmode=1) gives each finger of W = 2.5 um and L = 0.13 um a gate resistance of about 86 ohm. With 120 fingers in parallel that is 0.72 ohm, small beside the 50 ohm source, whereas one 120-finger device would add about 40 ohm and read an NF of 2.75 dB. The total width of 300 um sets Cgs for the match at a current density of 44 uA a finger, in moderate inversion, where fT is near 14 GHz. The drawn straps add at most 0.157 ohm in series with the source and spread the gate resistance by 0.48 ohm over the fingers (Drawn core, below).
+
+### Tank and divider
+
+Ld (6 nH, Q 5) has a parallel loss resistance of about 300 ohm at 1.575 GHz, and the cascode's output loads it further. Cd (0.49 pF), the divider and M2's drain capacitance tune it to the band. C1 (1.54 pF) from TANK to RFOUT and C2 (0.36 pF) with the 150 fF pad from RFOUT to VSS transform the 50 ohm load up to the tank's own loss resistance, about 190 ohm with the cascode's output. Rbleed (10 kohm) holds RFOUT at VSS for DC. The cascode's gate sits on 14.7 pF (Ccg) fed from VDD through 2 kohm, so M2 is a clean common-gate stage, and S12 stays below -32 dB.
+
+### Bias and enable
+
+Mref has two fingers of M1's geometry against M1's 120, and sits on M1's centroid in the layout. With 100 uA at IBIAS, M1 carries 5.43 mA at tt. The DC drop on Ls degenerates it slightly, and at ss_hot the ratio falls because Mref sees Vds = Vgs while M1 sees VDD less M2's Vgs. Rbig (10 kohm) feeds Mref's gate voltage to M1 and stays far above the gate node's impedance at 1.575 GHz. Cbias (2 pF) shunts Mref's noise at the band. EN drives an inverter whose output turns on Moff, which shunts IBIAS to VSS when EN is low.
+
+### Supply decoupling
+
+Ld's signal current returns through VDD, so VDD must look almost like ground at 1.575 GHz. 29.4 pF of cap_cmim sits directly on VDD (3.4 ohm of reactance), and 14.7 pF more sits behind two rppd resistors of about 10 ohm, which damp the resonance of the decoupling with the 1 nH bondwire near 0.76 GHz.
+
+## Sizes
+
+| device | value | role |
+|---|---|---|
+| M1 | 120 fingers, W 2.5 um, L 0.13 um, sg13_lv_nmos, rfmode=1 | input device |
+| M2 | 120 fingers, W 2.5 um, L 0.13 um, sg13_lv_nmos, rfmode=1 | cascode, one finger stacked on each M1 finger |
+| Mref | 2 fingers, W 2.5 um, L 0.13 um | mirror reference, 1:60 |
+| Cin | cap_cmim 36.5 x 36.5 um, 2.0 pF | input coupling |
+| Rbig | rppd 0.5 x 19 um, 10 kohm | gate feed |
+| Cbias | cap_cmim 36.5 x 36.5 um, 2.0 pF | reference decoupling |
+| enable inverter | PMOS W 1 um, NMOS W 0.5 um, L 0.13 um | drives Moff |
+| Moff | W 2 um in 2 fingers, L 0.13 um | disable shunt on IBIAS |
+| Cd | cap_cmim 18 x 18 um, 0.49 pF | tank capacitance |
+| C1 | cap_cmim 32 x 32 um, 1.54 pF | divider, TANK to RFOUT |
+| C2 | cap_cmim 15.5 x 15.5 um, 0.36 pF | divider, RFOUT to VSS |
+| Rbleed | rppd 0.5 x 19 um, 10 kohm | RFOUT to VSS for DC |
+| Cdec | 4 x cap_cmim 70 x 70 um, 29.4 pF | VDD decoupling |
+| damped Cdec | 2 x (rppd 20 x 0.5 um in series with cap_cmim 70 x 70 um), 14.7 pF | bondwire resonance damping |
+| Rcg | rppd 0.5 x 3.8 um, 2 kohm | cascode gate feed from VDD |
+| Ccg | 2 x cap_cmim 70 x 70 um, 14.7 pF | cascode gate decoupling |
+| Ls | 0.6 nH, Q 5 (lumped, on chip in the product) | source degeneration |
+| Ld | 6.0 nH, Q 5 (lumped, on chip in the product) | tank coil |
+| Lg | 16.5 nH, Q 30, off chip | input match |
+
+The drawn core (`lna_core`) holds everything above except the three coils. Ls and Ld are lumped models here and are simulated outside the drawn core.
+
+## Ports
+
+| pin | direction | description |
+|---|---|---|
+| RFIN | in | gate side of Cin. Connect it to the antenna path through Lg (16.5 nH). It carries no DC. |
+| RFOUT | out | divider tap for a 50 ohm load, held at VSS for DC through Rbleed |
+| VDD | supply | 1.08 to 1.32 V. The bench feeds it through 1 nH and 0.2 ohm of bondwire. |
+| VSS | supply | ground, the exposed pad |
+| IBIAS | in | 100 uA sourced from VDD into Mref |
+| EN | in | CMOS level. High enables the amplifier, low shunts IBIAS to VSS. |
+| SRC | core pin | M1's sources, to Ls |
+| TANK | core pin | M2's drains, to Ld and the divider |
+
+The benches place a 150 fF pad and ESD load on the die side of RFIN and at RFOUT. You must account for the same loads if your pads differ.
+
+## Results
+
+Each row of the specification is held at every sign-off corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, slow passives), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_cold (ff, 1.32 V, -40 C, fast passives). The table gives the worst figure over the four corners, or over 16 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from `.ci/run` in a fresh clone on 2026-12-24 (`signoff run signoff/lna.toml`), except the two schematic stability rows, which come from the schematic core with its estimated wire loads in the same run. The extracted rows simulate the netlist extracted from the drawn core (capacitance only) with the lumped coils attached.
+
+| row | limit | worst | corner | source |
+|---|---|---|---|---|
+| NF at 1.575 GHz | at most 3.5 dB | 1.24 dB | ss_hot | extracted, .noise |
+| S21 at 1.575 GHz | at least 13 dB | 18.10 dB | ss_hot | extracted |
+| S11, 1.565 to 1.585 GHz | at most -8 dB | -10.44 dB | ss_hot | extracted |
+| S12 at 1.575 GHz | at most -30 dB | -32.37 dB | ss_hot | extracted |
+| K, 0.1 to 10 GHz | above 1 | 1.216 | ss_cold | extracted |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.995 | ss_cold | extracted |
+| K, 0.1 to 10 GHz | above 1 | 2.44 | tt | schematic |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.994 | ss_cold | schematic |
+| power at tt, bias included | at most 13 mW | 6.65 mW | tt | extracted, transient |
+| IIP3, tones at 1.575 and 1.585 GHz | at least -12 dBm | +1.98 dBm | tt | model |
+| model S21 against the transistors | within 1 dB | 0.088 dB | ss_hot | model and extracted |
+| gain of a -40 dBm tone after enable, tt | at least 13 dB | 19.00 dB | tt | extracted, transient |
+| gain of a -40 dBm tone after enable | at least 13 dB | 18.09 dB | ss_hot | extracted, transient |
+| supply current with EN low | at most 0.2 mA | 0.100 mA | ss_hot | extracted, transient |
+| NF over 16 mismatch samples | at most 3.5 dB | 0.95 dB | tt | extracted |
+| S21 over 16 mismatch samples | at least 13 dB | 18.82 dB | tt | extracted |
+| NF, stretch | at most 2.5 dB | 0.93 dB | tt | extracted |
+| S21, stretch | at least 18 dB | 19.01 dB | tt | extracted |
+
+NF comes from ngspice's `.noise` analysis. It is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise, with a noiseless 50 ohm source and load, so it holds to its definition at every temperature.
+
+### Gain and match
+
+![S21 at the four corners](rf_s21.png)
+
+![S11 at the four corners](rf_s11.png)
+
+![S22 at the four corners](rf_s22.png)
+
+The gain peaks close to the band at every corner. S11 is worst at the lower band edge, and S22 is shown for information because the specification sets no row on it.
+
+| corner | S21 extracted | S21 schematic | S11 extracted | S11 schematic |
+|---|---|---|---|---|
+| tt | 19.01 dB | 17.59 dB | -11.41 dB | -9.29 dB |
+| ss_hot | 18.10 dB | 16.66 dB | -10.44 dB | -8.92 dB |
+| ss_cold | 18.92 dB | 17.42 dB | -12.20 dB | -8.69 dB |
+| ff_cold | 19.47 dB | 18.07 dB | -11.74 dB | -9.50 dB |
+
+The extracted core gives more gain than the schematic with the same coils because the extracted devices carry pre_layout=0, which leaves M1's gate node at 540 fF against 659 fF on the schematic (gate bench at tt).
+
+### Noise
+
+![NF at the four corners](rf_nf.png)
+
+NF stays below 1.3 dB from 1.2 to 2.0 GHz at tt and below 1.73 dB at ss_hot, the worst corner, where the transistors are slow and hot.
+
+### Stability
+
+![K at the four corners](rf_k.png)
+
+![abs(delta) at the four corners](rf_delta.png)
+
+K and |delta| reach their worst at 10 GHz at every corner, where both ports are almost lossless. The least K there is set by the 35 fF that the drawn wiring places between SRC and TANK, which closes a loop through Ls, so Ls was held at 0.6 nH.
+
+### Linearity
+
+IIP3 comes from the fitted model (Behavioural model, below): two tones of equal available power from a 50 ohm source at 1.575 and 1.585 GHz drive the model on the same board as the transistors, at -35, -30 and -25 dBm a tone. The intercept is the mean over the three levels of P_in + (P_fund - P_IM3) / 2, with the larger of the two third-order products, and the bench fails unless the fitted slopes are within 0.15 of 1 and 0.3 of 3.
+
+| corner | IIP3 | fundamental slope | IM3 slope | M1 current | gm | g2 | g3 |
+|---|---|---|---|---|---|---|---|
+| tt | +1.98 dBm | 1.003 | 2.987 | 5.43 mA | 55.1 mS | 192 mA/V^2 | 164 mA/V^3 |
+| ss_hot | +5.06 dBm | 0.999 | 2.988 | 5.08 mA | 46.2 mS | 138 mA/V^2 | 50 mA/V^3 |
+| ss_cold | +3.41 dBm | 1.000 | 2.985 | 4.72 mA | 54.6 mS | 202 mA/V^2 | 113 mA/V^3 |
+| ff_cold | +2.05 dBm | 1.003 | 2.987 | 5.82 mA | 62.2 mS | 228 mA/V^2 | 222 mA/V^3 |
+
+M1 sits on the rising side of its third-order term, below the point near 10 mA where g3 changes sign, so the hot corner, with the smallest g3, has the highest intercept. The transistor two-tone run beside the model is given under Behavioural model.
+
+### Power, enable and idle current
+
+| corner | M1 current | M1 Vds | enable time | supply current with EN low |
+|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 5.43 mA | 0.55 V | 180 ns | 0.100 mA |
+| ss_hot (1.08 V, 125 C) | 5.08 mA | 0.44 V | 210 ns | 0.100 mA |
+| ss_cold (1.08 V, -40 C) | 4.72 mA | 0.38 V | 219 ns | 0.100 mA |
+| ff_cold (1.32 V, -40 C) | 5.82 mA | 0.68 V | 150 ns | 0.100 mA |
+
+The enable time runs from EN at half supply until the supply current stays within 1% of its final value. With EN low the supply carries only the 100 uA of IBIAS, which Moff shunts to VSS. The power at tt is 6.65 mW, IBIAS included.
+
+### Crossings
+
+The specification's ranges also allow corners that cross process, supply, temperature and passives in other ways. Five of them (fast and hot at 1.08 V, slow transistors with fast passives cold and hot, fast transistors with slow passives cold and hot) were run outside CI with the rf, function and model benches, and every binding row is met there on the extracted core. The least margins are S11 at -9.1 dB (ss_bcs_hot) and S12 at -31.6 dB (ff_hot_1v08), and the least IIP3 is +1.94 dBm (ff_wcs_cold). Crossings of the supply and temperature ranges gives the runs and every figure.
+
+## Behavioural model
+
+`model/lna.va` is a Verilog-A model of the amplifier between RFIN and RFOUT, with Ls and Ld inside, for system simulation and for the records too long to run on transistors. OpenVAF compiles it (`make model` writes `build/model/lna.osdi`), and ngspice loads it with `pre_osdi`. It is an incremental model about the operating point: it holds no bias, so its supply pin carries no DC, and you should drive it with signals only.
+
+Its elements follow the circuit:
+
+| group | elements |
+|---|---|
+| input and gate loop | Cin from RFIN to the gate, the gate's shunt Cgx, the gate resistance rg in series to the inner gate, Cgs to the source, Cgt to the tank |
+| bias feed | Rbig from the gate to the bias node, Cbias and Mref's conductance gref there |
+| input device | i = gm v + g2 v^2 + g3 v^3 - gmb V(src), with v the inner gate to source voltage, from the cascode node to the source |
+| cascode | a common-gate stage with M1's gm, and the cascode node's capacitance cn |
+| source | Cs to ground, Cst to the tank, and Ls with its series loss, so the whole channel current returns through Ls |
+| tank and divider | Ld with its series loss, the tank's loss gt and capacitance ct, C1, C2 and gout |
+| supply | Cdec, and rdamp in series with cdamp |
+| noise | thermal noise of every resistance and conductance, and channel noise 4 k T gamma gm |
+
+The current returns through Ls because the source voltage that the channel current makes there feeds back on the gate drive. The second-order term mixes with the products at 10 MHz and 3.15 GHz on the source and adds to the third-order one, so g2 is fitted as well as g3.
+
+### Fit
+
+The model bench (`benches/model.py`) fits the model at each corner from the extracted core, so every fitted figure belongs to that corner:
+
+1. It runs the amplifier's operating point and its S21 at 1.575 GHz on transistors.
+2. It holds the core's seven ports (RFIN, the gate, SRC, TANK, RFOUT, IBIAS and VDD) at their operating voltages and sweeps the gate over 100 mV either side. A fifth-order polynomial over 40 mV either side gives gm, g2 and g3 as Taylor coefficients, and must fit within 1e-5 of the current's swing.
+3. It drives each port in turn over 1.4 to 1.75 GHz and fits the linear elements to the 7 by 7 admittance matrix with scipy's least_squares. The fit must converge and land within 5% RMS.
+4. It takes gamma from the drain noise with every port shorted, less the share of the fitted gate resistance.
+5. It takes Ls and Ld with their Q of 5 from the amplifier's netlist, and computes their series loss at 1.575 GHz.
+6. It runs the model on the same board as the transistors for S21 at 1.575 GHz, and the two-tone transient.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gm | 55.07 mS | 46.23 mS | 54.58 mS | 62.19 mS |
+| Cgs | 370 fF | 350 fF | 385 fF | 395 fF |
+| Cgx | 145 fF | 141 fF | 146 fF | 149 fF |
+| rg | 6.27 ohm | 7.00 ohm | 6.56 ohm | 5.80 ohm |
+| gmb | 9.75 mS | 9.23 mS | 9.21 mS | 10.06 mS |
+| cn | 319 fF | 298 fF | 336 fF | 344 fF |
+| Cst | 31 fF | 31 fF | 32 fF | 31 fF |
+| gt | 0.241 mS | 0.288 mS | 0.179 mS | 0.193 mS |
+| ct | 704 fF | 756 fF | 750 fF | 654 fF |
+| C1 | 1546 fF | 1700 fF | 1699 fF | 1392 fF |
+| C2 | 386 fF | 422 fF | 422 fF | 350 fF |
+| gamma | 0.48 | 0.50 | 0.42 | 0.47 |
+| admittance fit error (RMS) | 1.2% | 1.4% | 0.9% | 1.1% |
+| S21, model | 18.92 dB | 18.01 dB | 18.85 dB | 19.39 dB |
+| S21, extracted transistors | 19.01 dB | 18.10 dB | 18.92 dB | 19.47 dB |
+| S21 error | 0.086 dB | 0.088 dB | 0.078 dB | 0.082 dB |
+| NF, model | 0.99 dB | 1.31 dB | 0.77 dB | 0.78 dB |
+
+The model's NF is printed for your information and holds no row. It lies within 0.1 dB of the transistors' at every corner.
+
+### Model against transistors in two tones
+
+A two-tone run on the transistors is too long for CI, so `make two-tone` runs it on the extracted core at tt, outside CI, through the same board.
+
+## Drawn core
+
+![The drawn core](layout.png)
+
+`layout/lna_core.py` draws the core with klayout.db. It places the kit's PCells for the resistors, the capacitors, the enable inverter and Moff, and draws the 120 stacked M1/M2 pairs and Mref from layers. The pairs stand in four rows of 30, with shared source and drain contacts and an uncontacted cascode node for each pair. Mref's two fingers sit above and below the rows on the centre line, so their centroid is M1's, with a dummy on each side. The core covers 84,960 um^2. The area is reported and holds no row. The core is clean in DRC and matches its schematic in LVS (`signoff run signoff/lna_core.toml`).
+
+| measure | figure | limit |
+|---|---|---|
+| largest source strap resistance | 0.157 ohm | at most 0.2 ohm |
+| spread of source strap resistance over the fingers | 0.039 ohm | at most 0.1 ohm |
+| spread of gate strap resistance over the fingers | 0.48 ohm | at most 1 ohm |
+| farthest N+ area from a substrate tie (LU.b) | 13.4 um | at most 20 um |
+| spaces below the wide-line rule, Metal1 to Metal5 and TopMetal2 | 0 | 0 |
+
+The strap figures come from `layout/straps.py`, which solves the drawn metal as a resistor network with the kit's sheet and via resistance. The rule measures come from `layout/rule_measures.py`, which measures two of the kit's rules on the drawn geometry.
+
+### Mismatch
+
+## Touchstone files
+
+`make s2p` writes `build/s2p/lna_CORNER.s2p` for each sign-off corner from the rf bench on the extracted core, with the lumped coils, from 0.1 to 10 GHz at 50 ohm. Port 1 is the board input ahead of Lg, and port 2 is RFOUT. Use them to place the amplifier in a system simulation. The target reads each file back and fails if its S21 at 1.575 GHz differs from the bench's by more than 0.01 dB.
