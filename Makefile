@@ -7,7 +7,7 @@ CROSSINGS_CONFIG := crossings/lna.toml
 CROSSINGS := ff_hot_1v08 ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,rf function,build/crossings/$(corner)/$(bench).log))
 
-.PHONY: all venv table test signoff layout picture crossings clean FORCE
+.PHONY: all venv table test signoff layout picture crossings two-tone clean FORCE
 
 all: table
 
@@ -39,6 +39,11 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py
+
+# transistor two-tone run outside CI
+# Three levels took 10 minutes on the extracted core at tt.
+two-tone: venv layout
+	signoff sim $(CONFIG) two_tone --corner tt --samples 0
 
 # crossings outside CI
 # signoff sim exits non-zero on a missed row as well as on a failed run. Every

@@ -1,6 +1,10 @@
 """Two-tone amplitudes and the intercept."""
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +12,8 @@ import pytest
 from kabel import MeasurementError
 from kabel import twotone
 
+ROOT = Path(__file__).resolve().parent.parent
+POST = ROOT / "benches" / "two_tone_post.py"
 F1 = 1.575e9
 F2 = 1.585e9
 STEP = 1 / (2 * F2 - F1) / 40
@@ -186,3 +192,59 @@ def test_sweeps_that_cant_be_fitted():
     result = twotone.intercept([-40.0, -35.0], [-20.0, -15.0], [-100.0, -85.0])
     print(f"two clean levels: {result}")
     assert result.iip3_dbm == pytest.approx(0.0, abs=1e-9)
+
+
+# Two-tone bench post script
+
+def bench_levels(folder, levels=LEVELS):
+    """Write the two_tone_N.txt files of two_tone.sp with the cubic as the amplifier."""
+    time = np.arange(95e-9, 300e-9 + STEP / 2, STEP)
+    for index, dbm in enumerate(levels, start=1):
+        source = emf(dbm) * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+        output = A1 * source + A3 * source**3
+        rows = ["time v(rfout) v(emf)"]
+        rows += [f"{t:.12e} {v:.10e} {e:.10e}" for t, v, e in zip(time, output, source)]
+        (folder / f"two_tone_{index}.txt").write_text("\n".join(rows) + "\n")
+
+
+def run_two_tone_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
+                       SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stderr.strip())
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def test_post_script_figures(tmp_path):
+    bench_levels(tmp_path)
+    code, figures = run_two_tone_post(tmp_path)
+    print(f"iip3_dbm {figures.get('iip3_dbm')} against {ANALYTIC_IIP3:.4f}")
+    assert code == 0
+    assert figures["iip3_dbm"] == pytest.approx(ANALYTIC_IIP3, abs=0.1)
+    assert figures["im3_slope"] == pytest.approx(3, abs=0.01)
+    assert figures["level1_in_dbm"] == pytest.approx(LEVELS[0], abs=1e-3)
+    # transducer gain into 50 ohm, 20 log10(2 a1) with the EMF as input
+    assert figures["level1_gain_db"] == pytest.approx(20 * math.log10(2 * A1), abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["level missing", "unequal tones"])
+def test_post_script_refuses(tmp_path, damage):
+    bench_levels(tmp_path)
+    if damage == "level missing":
+        (tmp_path / "two_tone_3.txt").unlink()
+    else:
+        text = (tmp_path / "two_tone_2.txt").read_text().splitlines()
+        rows = [text[0]]
+        for row in text[1:]:
+            t, v, e = (float(field) for field in row.split())
+            e += 0.01 * emf(LEVELS[1]) * math.cos(2 * np.pi * F2 * t)
+            rows.append(f"{t:.12e} {v:.10e} {e:.10e}")
+        (tmp_path / "two_tone_2.txt").write_text("\n".join(rows) + "\n")
+    code, figures = run_two_tone_post(tmp_path)
+    assert code != 0
+    assert figures == {}

@@ -81,6 +81,7 @@ You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, a
 | `make layout` | draws the core into `build/gds/lna_core.gds` with `$PYTHON_EXE` (KLayout's Python, which loads the kit's PCells) |
 | `make picture` | redraws `doc/layout.png` from that GDS |
 | `make crossings` | runs the rf and function benches at the crossings of the supply and temperature ranges that CI does not run (about 7 minutes with `-j2`) |
+| `make two-tone` | draws the core and runs the two_tone bench on it at tt, outside CI (about 10 minutes on one core) |
 
 `.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib, pytest and the klayout package that the strap script reads the GDS with), calls `make test` and `make layout`, then runs `signoff run` on each configuration in `signoff/` and prints the open items.
 
@@ -95,8 +96,11 @@ The project needs `signoff`, the sign-off tool of this design environment, and j
 | gate | deck `benches/gate.sp` | capacitance of M1's gate node at 1.575 GHz, printed by `signoff sim` (no row) |
 | rules | command `layout/rule_measures.py` | LU.b distance and wide-line spaces on the GDS |
 | function | deck `benches/function.sp`, post `benches/function_post.py` | idle current with EN low, enable time, gain of a -40 dBm tone over two 63-cycle windows, power |
+| two_tone | deck `benches/two_tone.sp`, post `benches/two_tone_post.py` | IIP3 and the fitted slopes from tones at 1.575 and 1.585 GHz, on transistors at tt, outside CI (no row) |
 
 NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise of `.noise`, with a noiseless source and load, so it follows its definition at every corner.
+
+The two_tone bench drives two equal tones at 1.575 and 1.585 GHz through 50 ohm and the board, at -40, -35 and -30 dBm available power per tone, one transient per level. Each level is measured from 100 to 300 ns, which holds whole cycles of both tones and of both third-order products (1.565 and 1.595 GHz). The output level of a level is the mean in dB of the two tones, and its IM3 level is the larger of the two products. IIP3 is the mean over the levels of P_in + (P_out - P_IM3) / 2, and the post script refuses the sweep unless the fitted slopes lie within 0.15 of 1 and 0.3 of 3.
 
 ## Drawn core
 
@@ -139,7 +143,7 @@ The core covers 84,960 um^2 (`lna_core.area_um2`, reported only). Its extracted 
 |---|---|
 | `ip/` | one SPICE subcircuit per block: input stage, bias, output match, decoupling, the core, the lumped coil and the amplifier with Ls and Ld |
 | `benches/` | ngspice decks, the board and package model, post scripts |
-| `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements |
+| `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements, two-tone products and the input intercept |
 | `layout/` | the core's layout script, the strap resistance and rule measure scripts, and the picture script |
 | `tests/` | measurement and layout script tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
