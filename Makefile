@@ -12,7 +12,7 @@ RF_INPUTS := benches/rf.sp benches/rf_post.py benches/package.spice $(wildcard i
 	$(addprefix kabel/,__init__.py noise.py ports.py rf.py spice.py worst.py) \
 	$(CONFIG) signoff/lna.limits.toml build/gds/lna_core.gds
 
-.PHONY: all venv table test signoff model layout picture crossings s2p plots clean FORCE
+.PHONY: all venv table test signoff model layout picture two-tone crossings s2p plots clean FORCE
 
 all: table
 
@@ -54,6 +54,11 @@ picture: layout
 
 build/gds/lna_core.gds: layout/lna_core.py
 	$(PYTHON_EXE) layout/lna_core.py
+
+# transistor two-tone run outside CI
+# Three levels took 10 minutes on the extracted core at tt.
+two-tone: venv layout
+	signoff sim $(CONFIG) two_tone --corner tt --samples 0
 
 # crossings outside CI
 # signoff sim exits non-zero on a missed row as well as on a failed run. Every
