@@ -58,7 +58,17 @@ build/gds/lna_core.gds: layout/lna_core.py
 # transistor two-tone run outside CI
 # Three levels took 10 minutes on the extracted core at tt.
 two-tone: venv layout
-	signoff sim $(CONFIG) two_tone --corner tt --samples 0
+	signoff sim $(CONFIG) two_tone --corner tt --samples 0 --out build/two_tone
+
+build/two_tone/spec/two_tone/tt/post.log:
+	$(MAKE) two-tone
+
+# model run at tt for the two-tone plot
+build/model_runs/tt.log: model/lna.va benches/model.py $(wildcard benches/model/*.sp) \
+		kabel/model.py kabel/twotone.py $(RF_INPUTS) | .venv/stamp
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_runs/tt > $@ 2>&1 || \
+		{ cat $@; rm -f $@; exit 1; }
 
 # crossings outside CI
 # signoff sim exits non-zero on a missed row as well as on a failed run. Every
@@ -113,7 +123,7 @@ s2p: $(RF_LOGS)
 	exit $$status
 
 # datasheet plots from the rf runs
-plots: $(RF_LOGS)
+plots: $(RF_LOGS) build/model_runs/tt.log build/two_tone/spec/two_tone/tt/post.log
 	@status=0; \
 	$(PYTHON) doc/plots.py $(RF_CORNERS) || status=1; \
 	$(RF_STATUS); \

@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R8
      - A model whose gm feeds only the tank reads IIP3 about 2.6 dB low, because the third-order current in the circuit returns through Ls.
      - serious
-     - The model's gm current must return through its own Ls, with a transistor two-tone run at tt beside it.
-     - model bench, not built yet (listed in ``signoff/pending``)
+     - The model's channel current returns through its own Ls, which it takes with its Q from the amplifier's netlist.
+     - model bench, row iip3 at every corner, and the transistor two-tone run at tt (``make two-tone``)
    * - R9
      - The function bench on 240 rfmode fingers costs about 2 s per ns, so a long settle at fine steps takes 45 minutes a corner.
      - serious
@@ -85,5 +85,5 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - L4
      - A model fitted from gm and g3 alone misses the g2 term that the current through Ls mixes back, so its IIP3 can be 1 to 2 dB off.
      - minor
-     - The model is to be fitted with g2 from the same DC sweep and to keep the low-frequency gate path, with a transistor two-tone run recorded beside it.
-     - model bench, not built yet (listed in ``signoff/pending``)
+     - The model is fitted with g2 from the same DC sweep and keeps the low-frequency gate path (Rbig, Cbias, Cin). The transistor two-tone run on the extracted core at tt reads IIP3 -0.68 dBm against the model's +1.98 dBm. The model keeps Cgs and the body effect linear, and runs of a copy of the model with either term following Vgs moved its IIP3 by about 1 dB either way, so the model's figure is uncertain by a few dB. The transistors still clear the row by 11 dB.
+     - model bench, rows iip3 and model_s21 at every corner; ``make two-tone``, recorded in the datasheet

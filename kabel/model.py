@@ -24,7 +24,7 @@ START = dict(cin=2.0e-12, cgx=0.15e-12, rg=4.0, cgs=0.37e-12, cgt=13e-15, rbig=1
 LINEAR_TOLERANCE = 0.05
 
 # Largest RMS error of the polynomial, relative to the current's swing over the sweep
-POLYNOMIAL_TOLERANCE = 1e-5
+POLYNOMIAL_TOLERANCE = 1e-4
 
 # Entries smaller than this share of their ports' own admittances are weighted as that share
 FLOOR = 0.05

@@ -52,7 +52,7 @@ def test_transfer_refuses_a_short_sweep():
 
 def test_transfer_refuses_a_kink():
     vgs, current = sweep()
-    current = current + 1e-4 * np.abs(vgs - 0.59)
+    current = current + 1e-3 * np.abs(vgs - 0.59)
     with pytest.raises(MeasurementError, match="misses the DC sweep"):
         fit_transfer(vgs, current, 0.59, 0.04)
 

@@ -229,7 +229,18 @@ The model's NF is printed for your information and holds no row. It lies within 
 
 ### Model against transistors in two tones
 
-A two-tone run on the transistors is too long for CI, so `make two-tone` runs it on the extracted core at tt, outside CI, through the same board.
+A two-tone run on the transistors is too long for CI, so `make two-tone` runs it on the extracted core at tt, outside CI, through the same board and source. It was run on 2026-12-24 (`make two-tone`, 10 minutes on one core) at -40, -35 and -30 dBm a tone.
+
+![The model's two-tone output beside the transistors' at tt](two_tone.png)
+
+| source | IIP3 | fundamental slope | IM3 slope | gain at -35 dBm |
+|---|---|---|---|---|
+| model, fitted on the extracted core (model bench at tt) | +1.98 dBm | 1.003 | 2.987 | 18.90 dB |
+| extracted transistors (`make two-tone`) | -0.68 dBm | 0.998 | 2.980 | 18.92 dB |
+
+The two agree on the gain within 0.02 dB and the model reads IIP3 2.7 dB higher. The model carries M1's transfer curve to third order, with g2 and the current through Ls, but its capacitances and its body effect are linear. On the transistors, Cgs and gmb also follow the signal. Fits of the admittance at Vgs 25 mV either side of the operating point give Cgs a slope of 1.1 per volt of its value and gmb a slope of 7.4 per volt. Each term alone moves the model's IIP3 by about 1 dB, +1.0 dB for Cgs and -0.9 dB for gmb, and the two together by +5.7 dB. These runs used a copy of the model outside the bench and are not part of the project. Their third-order products partly cancel, so neither term alone accounts for the difference, and the model keeps the transfer curve alone.
+
+For the IIP3 row this means that the model's figure stands about 3 dB above the transistors'. The least IIP3 of the model over the sign-off corners and the crossings is +1.94 dBm, so the transistors can be expected near -1 dBm at worst, still 11 dB above the limit of -12 dBm. The row is judged on the model, as the specification asks.
 
 ## Drawn core
 

@@ -51,3 +51,7 @@ The rf bench read M1's drain as `xdut.xcore.xstage.xu1.n1`, a schematic name. Th
 The first admittance fit of the model weighted each of the 49 entries of the core's admittance matrix by its own largest size over the 1.4 to 1.75 GHz runs. Entries the model has no element for (the loss of Cin, a few femtofarads from the gate to VDD) then carried as much weight as the gate and tank, and the fit settled on a gate resistance of 28 ohm. Its S21 at tt was 0.79 dB below the extracted transistors (19.01 dB), inside the 1 dB of the specification but with little room. Each entry is now weighted by its own size or by 5% of its two ports' own admittances, whichever is larger, and the fit gives 6.3 ohm and an S21 error of 0.09 dB (runs of the fit in Python outside signoff, on the core's admittance at tt).
 
 The first topology also let M1's one transconductance feed the tank and return through Ls. The extracted core's drain current lags its source current (about 9 ps against 3 ps at 1.575 GHz), because M2 passes it through the cascode node's capacitance. A fit with one delay for both missed the source entries, and without any delay it gave 0.33 dB of S21 error and a gate resistance of 14.5 ohm. The model now has a cascode node with its own capacitance (cn, 319 fF at tt), driven by a common-gate M2 whose transconductance is M1's.
+
+## Model IIP3 above the transistors
+
+At tt the model reads IIP3 +1.98 dBm (model bench) and the extracted transistors -0.68 dBm (`make two-tone`, 2026-12-24), 2.7 dB apart, while the gain agrees within 0.02 dB. The model holds M1's transfer curve to third order and keeps its capacitances and body effect linear. Runs of a copy of the model outside the bench, with Cgs and gmb made to follow Vgs, with slopes from admittance fits at Vgs 25 mV either side of the operating point, moved IIP3 by +1.0 dB (Cgs), -0.9 dB (gmb) and +5.7 dB (both). The third-order products of these terms partly cancel, so adding them one by one does not close the gap, and the model keeps the transfer curve alone. The IIP3 row is judged on the model, and the transistors clear it by 11 dB at tt.
