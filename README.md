@@ -18,7 +18,7 @@ Datasheet of the kabel GPS L1 low-noise amplifier tells you how to use the ampli
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlist extracted from the drawn core (capacitance only), with the lumped coils Lg 16.5 nH, Ls 0.6 nH and Ld 6 nH. The run that made them is `.ci/run` in a fresh clone on 2026-12-24, at the commit before the one that gave this table its figures. `signoff run signoff/lna.toml` ended in SIGNOFF OPEN, open only on the model's rows in `signoff/pending`, and `signoff run signoff/lna_core.toml` ended in SIGNOFF PASS.
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlist extracted from the drawn core (capacitance only), with the lumped coils Lg 16.5 nH, Ls 0.6 nH and Ld 6 nH. The run that made them is `.ci/run` in a fresh clone on 2026-12-24, at the commit before the one that gave this table its figures. Both `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` ended in SIGNOFF PASS, with all three planted faults caught and `signoff/pending` empty.
 
 | row | limit | worst | at | from |
 |---|---|---|---|---|
@@ -54,12 +54,12 @@ The gate node reads 540 fF extracted and 659 fF on the schematic at tt. The same
 
 | corner | M1 current | M1 Vds | enable time | function bench run time |
 |---|---|---|---|---|
-| tt (1.2 V, 27 C) | 5.43 mA | 0.55 V | 180 ns | 198 s |
-| ss_hot (1.08 V, 125 C) | 5.08 mA | 0.44 V | 210 ns | 177 s |
-| ss_cold (1.08 V, -40 C) | 4.72 mA | 0.38 V | 219 ns | 192 s |
-| ff_cold (1.32 V, -40 C) | 5.82 mA | 0.68 V | 150 ns | 198 s |
+| tt (1.2 V, 27 C) | 5.43 mA | 0.55 V | 180 ns | 170 s |
+| ss_hot (1.08 V, 125 C) | 5.08 mA | 0.44 V | 210 ns | 161 s |
+| ss_cold (1.08 V, -40 C) | 4.72 mA | 0.38 V | 219 ns | 162 s |
+| ff_cold (1.32 V, -40 C) | 5.82 mA | 0.68 V | 150 ns | 174 s |
 
-The whole `.ci/run` took 5.0 minutes. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges, and every binding row is met there on the extracted core.
+The function bench's run time is read from its run folder, from the deck's writing to the post script's log. The whole `.ci/run` took 5.8 minutes. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges, and every binding row is met there on the extracted core.
 
 ## Ports
 
@@ -96,7 +96,7 @@ The rf deck ends with two sweeps that only the plots read: S-parameters from 1.0
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches and two circuit faults. The swapped-divider fault must fail the s21 row, and the coil-loss fault, which leaves every coil with a Q near 5000, must fail the model_s21 row, because the model builds its own coils with the specified Q of 5. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. The faults that touch the drawn core patch the layout script and rebuild the GDS, because every row simulates the extracted netlist. Rows that are not met or not built stand in `signoff/pending` with their reasons, and the run ends in SIGNOFF OPEN while any of them fails.
+The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches and two circuit faults. The swapped-divider fault must fail the s21 row, and the coil-loss fault, which leaves every coil with a Q near 5000, must fail the model_s21 row, because the model builds its own coils with the specified Q of 5. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. The faults that touch the drawn core patch the layout script and rebuild the GDS, because every row simulates the extracted netlist. A row that is not met or not built stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN while any such row fails. The list is empty now.
 
 | bench | kind | figures |
 |---|---|---|

@@ -32,7 +32,7 @@ With the figures that the model bench fits on the extracted core at tt (gm 55.1 
 
 ### Finger choice for noise
 
-The kit's RF model (rfmode=1) gives each finger of W = 2.5 um and L = 0.13 um a gate resistance of about 86 ohm. With 120 fingers in parallel that is 0.72 ohm, small beside the 50 ohm source, whereas one 120-finger device would add about 40 ohm and read an NF of 2.75 dB. The total width of 300 um sets Cgs for the match at a current density of 44 uA a finger, in moderate inversion, where fT is near 14 GHz. The drawn straps add at most 0.157 ohm in series with the source and spread the gate resistance by 0.48 ohm over the fingers (Drawn core, below).
+The kit's RF model (rfmode=1) gives each finger of W = 2.5 um and L = 0.13 um a gate resistance of about 86 ohm. With 120 fingers in parallel that is 0.72 ohm, small beside the 50 ohm source, whereas one 120-finger device would add about 40 ohm and read an NF of 2.75 dB. The total width of 300 um sets Cgs for the match at a current density of 44 uA a finger, in moderate inversion, where fT is near 14 GHz on the schematic. The drawn straps add at most 0.157 ohm in series with the source and spread the gate resistance by 0.48 ohm over the fingers (Drawn core, below).
 
 ### Tank and divider
 
@@ -175,6 +175,10 @@ The enable time runs from EN at half supply until the supply current stays withi
 
 The specification's ranges also allow corners that cross process, supply, temperature and passives in other ways. Five of them (fast and hot at 1.08 V, slow transistors with fast passives cold and hot, fast transistors with slow passives cold and hot) were run outside CI with the rf, function and model benches, and every binding row is met there on the extracted core. The least margins are S11 at -9.1 dB (ss_bcs_hot) and S12 at -31.6 dB (ff_hot_1v08), and the least IIP3 is +1.94 dBm (ff_wcs_cold). Crossings of the supply and temperature ranges gives the runs and every figure.
 
+### Mismatch
+
+The mismatch rows run 16 samples with fixed seeds at tt on the extracted core. NF lies between 0.912 and 0.945 dB and S21 between 18.82 and 19.41 dB over the samples, against 0.93 and 19.01 dB without mismatch. The mirror is common-centroid, and M1 and Mref share one finger geometry, so the current and the gain move little.
+
 ## Behavioural model
 
 `model/lna.va` is a Verilog-A model of the amplifier between RFIN and RFOUT, with Ls and Ld inside, for system simulation and for the records too long to run on transistors. OpenVAF compiles it (`make model` writes `build/model/lna.osdi`), and ngspice loads it with `pre_osdi`. It is an incremental model about the operating point: it holds no bias, so its supply pin carries no DC, and you should drive it with signals only.
@@ -257,8 +261,6 @@ For the IIP3 row this means that the model's figure stands about 3 dB above the 
 | spaces below the wide-line rule, Metal1 to Metal5 and TopMetal2 | 0 | 0 |
 
 The strap figures come from `layout/straps.py`, which solves the drawn metal as a resistor network with the kit's sheet and via resistance. The rule measures come from `layout/rule_measures.py`, which measures two of the kit's rules on the drawn geometry.
-
-### Mismatch
 
 ## Touchstone files
 
