@@ -1,8 +1,10 @@
 """Shared ngspice runner for the tests."""
 
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -49,5 +51,27 @@ def ngspice(tmp_path):
             tail = "\n".join(log.read_text().splitlines()[-20:])
             pytest.fail(f"ngspice on {case} exited with {result.returncode}:\n{tail}")
         return folder
+
+    return run
+
+
+@pytest.fixture
+def post_script():
+    """Return a function that runs a bench's post script on a run folder.
+
+    The function takes the script's path and the folder, and returns the exit
+    code and the printed figures by name.
+    """
+    def run(script, folder):
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
+                           SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
+        result = subprocess.run([sys.executable, str(script)], cwd=Path(__file__).parent.parent,
+                                env=environment, capture_output=True, text=True, timeout=60)
+        print(result.stderr.strip())
+        figures = {}
+        for line in result.stdout.splitlines():
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+        return result.returncode, figures
 
     return run

@@ -1,9 +1,6 @@
 """Transient measurements and the function bench's post script."""
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -239,22 +236,10 @@ def function_waveforms(folder, gain_db=15.0, gain_drift_db=0.0, current_drift=0.
     (folder / "function.txt").write_text("\n".join(rows) + "\n")
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
-                       SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
-    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stderr.strip())
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
 
-
-def test_post_script_figures(tmp_path):
+def test_post_script_figures(tmp_path, post_script):
     function_waveforms(tmp_path)
-    code, figures = run_post(tmp_path)
+    code, figures = post_script(POST, tmp_path)
     print(figures)
     assert code == 0
     assert figures["gain_db"] == pytest.approx(15.0, abs=0.01)
@@ -265,13 +250,13 @@ def test_post_script_figures(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["gain drifts", "current drifts", "run cut short"])
-def test_post_script_refuses(tmp_path, damage):
+def test_post_script_refuses(tmp_path, post_script, damage):
     settings = {
         "gain drifts": {"gain_drift_db": 0.15},
         "current drifts": {"current_drift": 0.015},
         "run cut short": {"stop": 600e-9},
     }[damage]
     function_waveforms(tmp_path, **settings)
-    code, figures = run_post(tmp_path)
+    code, figures = post_script(POST, tmp_path)
     assert code != 0
     assert figures == {}

@@ -1,9 +1,6 @@
 """Two-tone amplitudes and the intercept."""
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -207,22 +204,10 @@ def bench_levels(folder, levels=LEVELS):
         (folder / f"two_tone_{index}.txt").write_text("\n".join(rows) + "\n")
 
 
-def run_two_tone_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
-                       SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
-    result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    print(result.stderr.strip())
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
 
-
-def test_post_script_figures(tmp_path):
+def test_post_script_figures(tmp_path, post_script):
     bench_levels(tmp_path)
-    code, figures = run_two_tone_post(tmp_path)
+    code, figures = post_script(POST, tmp_path)
     print(f"iip3_dbm {figures.get('iip3_dbm')} against {ANALYTIC_IIP3:.4f}")
     assert code == 0
     assert figures["iip3_dbm"] == pytest.approx(ANALYTIC_IIP3, abs=0.1)
@@ -233,7 +218,7 @@ def test_post_script_figures(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["level missing", "unequal tones"])
-def test_post_script_refuses(tmp_path, damage):
+def test_post_script_refuses(tmp_path, post_script, damage):
     bench_levels(tmp_path)
     if damage == "level missing":
         (tmp_path / "two_tone_3.txt").unlink()
@@ -245,6 +230,6 @@ def test_post_script_refuses(tmp_path, damage):
             e += 0.01 * emf(LEVELS[1]) * math.cos(2 * np.pi * F2 * t)
             rows.append(f"{t:.12e} {v:.10e} {e:.10e}")
         (tmp_path / "two_tone_2.txt").write_text("\n".join(rows) + "\n")
-    code, figures = run_two_tone_post(tmp_path)
+    code, figures = post_script(POST, tmp_path)
     assert code != 0
     assert figures == {}
