@@ -18,7 +18,7 @@ Datasheet of the kabel GPS L1 low-noise amplifier tells you how to use the ampli
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlist extracted from the drawn core (capacitance only), with the lumped coils Lg 16.5 nH, Ls 0.6 nH and Ld 6 nH. The run that made them is `.ci/run` in a fresh clone on 2026-12-24, at the commit before the one that gave this table its figures. Both `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` ended in SIGNOFF PASS, with all three planted faults caught and `signoff/pending` empty.
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlist extracted from the drawn core (capacitance only), with the lumped coils Lg 16.5 nH, Ls 0.6 nH and Ld 6 nH. The run that made them is `.ci/run` in a fresh clone on 2026-12-24, before the commits that put its figures into the documents and joined two test helpers into one fixture. Both `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` ended in SIGNOFF PASS, with all three planted faults caught and `signoff/pending` empty.
 
 | row | limit | worst | at | from |
 |---|---|---|---|---|
