@@ -103,7 +103,7 @@ The rf deck ends with two sweeps that only the plots read: S-parameters from 1.0
 
 The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches and two circuit faults. That configuration lists the leaf cells lna_core, ld_coil and ls_coil with their layouts, so every row is judged with the core and both coils drawn and extracted. The swapped-divider fault must fail the s21 row. The lumped-Ld fault puts the lumped Q 5 Ld back into the amplifier in place of the drawn ld_coil and must fail the model_s21 row, because the model takes Ld from the drawn coil's netlist. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. `signoff/ld_coil.toml` and `signoff/ls_coil.toml` check each coil cell (DRC, LVS, its extracted netlist, and its Q and inductance at 1.575 GHz from the coil bench at four corners), and the first carries the ld_turns fault, which draws Ld with three turns and must fail LVS. The faults that touch a drawing patch its layout script and rebuild the GDS, because every row simulates the extracted netlists.
 
-A row that is not met or not built stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN while any such row fails. It holds one row now. signoff refuses the locked Q row of ls_coil, because the coil bench never uses the corner's supply and the row, being locked, can't carry the reason that signoff asks for. Ls has no supply (it runs from M1's source to VSS). The row stays open with a reason that starts with "tool:", and the project's own row q_floor, the same figure at the same limit with that reason, stands in. `signoff run signoff/ls_coil.toml` therefore ends in SIGNOFF OPEN.
+A row that is not met or not built stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN while any such row fails. The locked Q row of ls_coil carries the reason that signoff asks of a bench without a supply (Ls runs from M1's source to VSS), so the coil bench judges it directly.
 
 | bench | kind | figures |
 |---|---|---|
