@@ -154,6 +154,45 @@ plots: $(RF_LOGS) build/model_runs/tt.log build/two_tone/spec/two_tone/tt/post.l
 noise-table: build/rf/tt.log
 	$(PYTHON) doc/noise_table.py build/rf/tt/spec/rf/tt
 
+# controller RTL for d_cosim
+# ngspice's libvvp is Icarus 13, so the iverilog first on PATH must be the
+# same release.
+.PHONY: rtl synth logic-netlist
+
+rtl: build/rtl/gain_control.vvp
+
+build/rtl/gain_control.vvp: rtl/gain_control.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# controller synthesis to the kit's standard cells
+# Yosys's abc hangs with a long TMPDIR, so it is set to /tmp.
+synth:
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+
+# controller benches on the synthesised netlist, outside signoff
+logic-netlist: synth | .venv/stamp
+	@for bench in controller reset; do \
+		figure=$$(SIGNOFF_DIR=build/rtl/netlist_$$bench $(PYTHON) benches/logic.py $$bench \
+			--netlist build/rtl/gain_control_synth.v) || exit 1; \
+		echo "netlist $$bench: $$figure"; \
+		case "$$figure" in *" = 0") ;; *) exit 1 ;; esac; \
+	done
+
+# input compression and device voltages in both gain states, outside CI
+# Seventeen levels, two at a time, took 25 minutes at tt.
+.PHONY: compression
+
+compression: venv layout
+	signoff sim $(CONFIG) compression --corner tt --samples 0 --out build/compression
+
+# clock harmonic at RFOUT with no tone, outside CI
+.PHONY: clock-harmonic
+
+clock-harmonic: venv layout rtl
+	signoff sim $(CONFIG) clock_harmonic --corner tt --samples 0 --out build/clock_harmonic
+
 FORCE:
 
 clean:

@@ -1,13 +1,7 @@
 * LNA function bench
 .include ../ip/lna.spice
 .include package.spice
-
-* tighten the step during the tone
-* At the default trtol the tone runs at 20 ps steps, and gear's own error reads
-* the gain 0.04 dB above a run at fixed 2 ps steps. trtol=0.1 brings the steps
-* near 5 ps and the error near 0.01 dB. The settling phase still runs at the
-* 1 ns tmax.
-.option trtol=0.1
+.include controller.spice
 
 * select KLU
 * At -40 C the default Sparse 1.3 solver took 34 ms an iteration on this circuit
@@ -20,34 +14,51 @@ Vdd vddb 0 {vdd}
 Ibias vddb ibias 100u
 
 * drive EN
-* EN is low until 30 ns, so 10 to 30 ns gives the idle current. function_post.py
-* holds the same timing.
+* EN is low until 30 ns, so 10 to 30 ns gives the idle current with the clock
+* running. function_post.py holds the same timing.
 Ven enable 0 pwl(0 0 30n 0 31n {vdd})
 Ren enable en 1k
 
+* drive the clock
+* 16.368 MHz with 1 ns edges from 50 ohm. The first rising edge is at 5 ns.
+.param period={1/16.368meg}
+Vclock clock 0 pulse(0 {vdd} 5n 1n 1n {period/2-1n} {period})
+Rclock clock clk 50
+
+* run the controller in automatic mode with the shortest dwell
+Vmode1 mode1 0 0
+Vmode0 mode0 0 0
+Vdwell1 dwell1 0 0
+Vdwell0 dwell0 0 0
+Xcontrol clk en over under mode1 mode0 dwell1 dwell0 gain_low controller
+
 * apply the tone and load
-* -40 dBm available from 50 ohm. The tone starts at 530 ns, 500 ns after EN,
-* where the supply current has been within 1% for over 250 ns at every corner.
-* The gain windows are 540 to 580 and 580 to 620 ns.
-Vtone tone 0 sin(0 {sqrt(8*50*1e-7)} 1.575g 530n)
+* -40 dBm available from 50 ohm. The tone starts at 320 ns, 290 ns after EN,
+* where the supply current has settled within 1% at every corner. It runs for
+* the detectors' settling and three clock periods before the gain windows, 610
+* to 650 and 650 to 690 ns. The controller acts from the eighth clock edge
+* after EN (494 ns), so a detector that trips at -40 dBm steps the gain at
+* 555 ns, before the windows. The default trtol holds the tone near 20 ps steps, and
+* the gain then reads about 0.04 dB above a run at 2 ps steps.
+Vtone tone 0 sin(0 {sqrt(8*50*1e-7)} 1.575g 320n)
 Rsource tone boardin 50
 Rload rfout 0 50
 
 Xpkg boardin rfin rfout vddb vdd package
-Xdut rfin rfout ibias en vdd 0 lna
+Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
 
-.save v(rfout) v(en) i(vdd)
+.save v(rfout) v(en) i(vdd) v(clk) v(over) v(gain_low)
 
 .control
 set num_threads=1
 
 * run from EN low to the end of the second window
-tran 1n 620n
+tran 1n 690n
 
 * write the waveforms
 let isupply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt v(rfout) isupply v(en)
+wrdata function.txt v(rfout) isupply v(en) v(clk) v(over) v(gain_low)
 .endc
 .end

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kabel import MeasurementError
@@ -13,8 +15,10 @@ from kabel.spice import read_wrdata
 
 # timing of function.sp
 IDLE = (10e-9, 30e-9)
-TONE_START = 530e-9
-WINDOWS = ((540e-9, 580e-9), (580e-9, 620e-9))
+TONE_START = 320e-9
+WINDOWS = ((610e-9, 650e-9), (650e-9, 690e-9))
+CLOCK = 16.368e6
+ACTING_EDGE = 8
 
 # tone, -40 dBm available from 50 ohm
 FREQUENCY = 1.575e9
@@ -33,7 +37,8 @@ def report(message):
 def figures(folder, vdd):
     """Measure the bench's figures from its wrdata file in `folder`."""
     # read the waveforms
-    data = read_wrdata(Path(folder) / "function.txt", ["v(rfout)", "isupply", "v(en)"])
+    data = read_wrdata(Path(folder) / "function.txt",
+                       ["v(rfout)", "isupply", "v(en)", "v(clk)", "v(over)", "v(gain_low)"])
     time = data["scale"]
     report(f"read {time.size} time points up to {time[-1] * 1e9:.1f} ns")
 
@@ -77,8 +82,29 @@ def figures(folder, vdd):
     # measure the enable time
     # The tone puts a large 1.575 GHz ripple on the supply current, so settling
     # is judged on the waveform before the tone against the later window's mean.
-    settling = transient.settling_time(time, data["isupply"], enabled, currents[1],
-                                       SETTLING_TOLERANCE, stop=TONE_START)
+    # The comparators draw a spike at each clock edge, so the current is
+    # averaged over a clock period first. The average starts half a period
+    # after EN, which bounds the shortest enable time it can give.
+    centres, means = transient.running_mean(time, data["isupply"], 1 / CLOCK, enabled, TONE_START)
+    settling = transient.settling_time(centres, means, centres[0], currents[1],
+                                       SETTLING_TOLERANCE) + centres[0] - enabled
+
+    # read the clock's edges
+    edges = transient.crossings(time, data["v(clk)"], vdd / 2, time[0], time[-1])
+    if edges.size < 2 or abs(np.median(np.diff(edges)) * CLOCK - 1) > 1e-3:
+        raise MeasurementError(f"{edges.size} rising clock edges, not a {CLOCK / 1e6} MHz clock")
+
+    # count OVER samples and steps once the controller acts
+    # Its reset lifts at the second rising edge after EN, and it holds while
+    # the detectors settle, so the state first acts at the eighth.
+    acting = edges[edges > enabled][ACTING_EDGE - 1]
+    sampled = edges[(edges >= acting) & (edges <= WINDOWS[-1][1])]
+    over = transient.logic_levels(time, data["v(over)"], sampled, vdd / 2)
+    after_enable = time >= enabled
+    gain_low = int(np.max(data["v(gain_low)"][after_enable]) > vdd / 2)
+    report(f"{sampled.size} clock edges from {acting * 1e9:.1f} ns: OVER at "
+           f"{''.join(str(level) for level in over)}, "
+           f"GAIN_LOW {'rose' if gain_low else 'stayed low'} after enable")
 
     return {
         "idle_ma": idle * 1e3,
@@ -89,6 +115,8 @@ def figures(folder, vdd):
         "gain_late_db": gains[1],
         "power_early_mw": vdd * currents[0] * 1e3,
         "power_late_mw": vdd * currents[1] * 1e3,
+        "gain_low": gain_low,
+        "over_samples": int(over.sum()),
     }
 
 
@@ -112,7 +140,7 @@ def main():
 
     # print the figures
     for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0
 
 

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +17,9 @@ from kabel.noise import noise_figure
 from kabel.rf import grid_index
 from kabel.spice import read_figures, read_wrdata
 from kabel.twotone import available_dbm, intercept, tone_amplitudes, two_tone_levels
+
+sys.path.insert(0, str(ROOT / "benches"))
+from variant import amplifier_wrapper, fill as fill_path, run_deck, subcircuits
 
 DECKS = ROOT / "benches" / "model"
 CENTRE = 1.575e9
@@ -38,55 +40,13 @@ COILS = {"ld": ("ld_coil", "VDD", "TANK"), "ls": ("ls_coil", "SRC", None)}
 
 
 def fill(template, values):
-    """Fill the @NAME@ fields of a deck template."""
-    text = (DECKS / template).read_text()
-    for name, value in values.items():
-        text = text.replace(f"@{name}@", str(value))
-    left = sorted(set(re.findall(r"@([A-Z0-9_]+)@", text)))
-    if left:
-        raise MeasurementError(f"{template}: fields {', '.join(left)} are not filled")
-    return text
+    """Fill the @NAME@ fields of a deck template of this bench."""
+    return fill_path(DECKS / template, values)
 
 
 def simulate(run, name, text, timeout=900):
-    """Run one deck in the run folder and return its log."""
-    deck = run / f"{name}.sp"
-    deck.write_text(text)
-    log = run / f"{name}.log"
-    print(f"model: running {name}", file=sys.stderr)
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=timeout)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    return log
-
-
-def subcircuits(text):
-    """Pins and element lines of every subcircuit of a netlist, by lower-case name."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, body = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name = words[1].lower()
-            if name in found:
-                raise MeasurementError(f"the netlist defines {name} twice")
-            body = []
-            found[name] = ([word.lower() for word in words[2:] if "=" not in word], body)
-        elif head == ".ends":
-            body = None
-        elif body is not None:
-            body.append([word.lower() for word in words])
-    return found
+    """Run one deck of this bench in the run folder and return its log."""
+    return run_deck(run, name, text, "model", timeout=timeout)
 
 
 def winding_ends(body, cell):
@@ -99,29 +59,6 @@ def winding_ends(body, cell):
     if len(spirals) != 1:
         raise MeasurementError(f"{cell} holds {len(spirals)} inductor2 instances, expected 1")
     return spirals[0][1], spirals[0][2]
-
-
-def amplifier_wrapper(run, cells):
-    """Write the amplifier for a deck that includes the signed-off cells itself.
-
-    The cell files that ip/lna.spice includes are left out, so no cell is
-    defined twice, and its other includes keep their files.
-    """
-    lines, included = [], []
-    for line in (ROOT / "ip" / "lna.spice").read_text().splitlines():
-        match = re.fullmatch(r"(?i)\.include\s+(\S+)\s*", line)
-        if match:
-            path = (ROOT / "ip" / match.group(1)).resolve()
-            if path.suffix == ".spice" and path.stem.lower() in cells:
-                included.append(path.stem.lower())
-                continue
-            line = f".include {path}"
-        lines.append(line)
-    if included.count("lna_core") != 1:
-        raise MeasurementError("ip/lna.spice must include lna_core.spice once")
-    path = run / "lna.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def coil_pi(run, common, cells, key):

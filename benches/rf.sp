@@ -8,9 +8,14 @@ Vdd vddb 0 {vdd}
 Ibias vddb ibias 100u
 Ven en 0 {vdd}
 
+* hold the clock and the gain state
+* A dac_bridge reads 0 V at the operating point, so an AC bench sets both from sources.
+Vclk clk 0 0
+Vgain gain_low 0 0
+
 * amplifier on its board
 Xpkg boardin rfin rfout vddb vdd package
-Xdut rfin rfout ibias en vdd 0 lna
+Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
 
 * ports
 * The port sources' z0 is noiseless in .noise, so the same ports serve the
@@ -24,9 +29,11 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point
+* The supply current less IBIAS holds M1 and the level detection, so the post
+* script reads M1's own current from the source coil.
 op
-let m1_id_ma = (-i(vdd) - 100u) * 1000
-echo "m1_id_ma = $&m1_id_ma"
+let supply_ma = (-i(vdd) - 100u) * 1000
+echo "supply_ma = $&supply_ma"
 * M1's drain has no metal, so the post script finds it among all nodes
 print all > op.txt
 

@@ -24,7 +24,7 @@ def main():
 
     # run ngspice
     log = simulate(deck)
-    print(f"m1_id_ma = {read_figures(log, ['m1_id_ma'])['m1_id_ma']:.4f}")
+    read_figures(log, ["supply_ma"])
 
     all_figures(run)
 

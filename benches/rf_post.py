@@ -1,6 +1,7 @@
 """Small-signal figures of the rf bench."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,8 +21,17 @@ VECTORS = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
 DRAINS = ["xdut.xcore.xstage.xu1.n1", "xdut.xcore.xstage_xu1_n1"]
 
 
+# the source coil's branches, which carry M1's whole current
+SOURCE_COIL = re.compile(r"(?m)^(l\.xdut\.xls\.\S+#branch)\s*=")
+
+
 def operating_figures(run):
-    """Print M1's drain-source voltage at the operating point."""
+    """Print M1's current and drain-source voltage at the operating point."""
+    branches = SOURCE_COIL.findall((run / "op.txt").read_text())
+    if not branches:
+        raise MeasurementError(f"{run / 'op.txt'}: no branch of the source coil xdut.xls")
+    current = read_figures(run / "op.txt", [branches[0]])[branches[0]]
+    print(f"m1_id_ma = {current * 1e3:.4f}")
     for drain in DRAINS:
         try:
             volts = read_figures(run / "op.txt", [drain, "xdut.src"])
@@ -32,27 +42,27 @@ def operating_figures(run):
     raise MeasurementError(f"{run / 'op.txt'}: none of {', '.join(DRAINS)}")
 
 
-def band_figures(run):
-    """Print the in-band figures."""
-    band = network(read_wrdata(run / "sp_band.txt", VECTORS, points=21))
+def band_figures(run, source="sp_band.txt", tag=""):
+    """Print the in-band figures, each name carrying the state's tag."""
+    band = network(read_wrdata(run / source, VECTORS, points=21))
     s11_max, at = worst(dict(zip(band.f, s_db(band, "s11"))), "max")
-    print(f"s11_max_db = {s11_max:.3f}")
-    print(f"s11_max_at_ghz = {at / 1e9:.4f}")
-    print(f"s21_db = {s_db_at(band, 's21', CENTRE):.3f}")
-    print(f"s12_db = {s_db_at(band, 's12', CENTRE):.3f}")
-    print(f"s22_db = {s_db_at(band, 's22', CENTRE):.3f}")
+    print(f"s11{tag}_max_db = {s11_max:.3f}")
+    print(f"s11{tag}_max_at_ghz = {at / 1e9:.4f}")
+    print(f"s21{tag}_db = {s_db_at(band, 's21', CENTRE):.3f}")
+    print(f"s12{tag}_db = {s_db_at(band, 's12', CENTRE):.3f}")
+    print(f"s22{tag}_db = {s_db_at(band, 's22', CENTRE):.3f}")
 
 
-def stability_figures(run):
+def stability_figures(run, source="sp_wide.txt", tag=""):
     """Print K and |delta| over 0.1 to 10 GHz."""
-    wide = network(read_wrdata(run / "sp_wide.txt", VECTORS, points=201))
+    wide = network(read_wrdata(run / source, VECTORS, points=201))
     k, delta = stability(wide)
     k_min, k_at = worst(dict(zip(wide.f, k)), "min")
     delta_max, delta_at = worst(dict(zip(wide.f, delta)), "max")
-    print(f"k_min = {k_min:.4f}")
-    print(f"k_min_at_ghz = {k_at / 1e9:.4f}")
-    print(f"delta_max = {delta_max:.4f}")
-    print(f"delta_max_at_ghz = {delta_at / 1e9:.4f}")
+    print(f"k{tag}_min = {k_min:.4f}")
+    print(f"k{tag}_min_at_ghz = {k_at / 1e9:.4f}")
+    print(f"delta{tag}_max = {delta_max:.4f}")
+    print(f"delta{tag}_max_at_ghz = {delta_at / 1e9:.4f}")
 
 
 def high_figures(run):
@@ -66,11 +76,11 @@ def high_figures(run):
     print(f"k_high_min_at_ghz = {k_at / 1e9:.4f}")
 
 
-def noise_figures(run):
+def noise_figures(run, source="noise.txt", tag=""):
     """Print the noise figure at the band centre."""
-    noise = read_wrdata(run / "noise.txt", ["inoise_spectrum"], points=3)
+    noise = read_wrdata(run / source, ["inoise_spectrum"], points=3)
     index = grid_index(noise["scale"], CENTRE)
-    print(f"nf_db = {noise_figure(noise['inoise_spectrum'][index]):.3f}")
+    print(f"nf{tag}_db = {noise_figure(noise['inoise_spectrum'][index]):.3f}")
 
 
 def all_figures(run):

@@ -29,7 +29,7 @@ def main():
 
     # run ngspice
     log = simulate(deck)
-    read_figures(log, ["m1_id_ma"])
+    read_figures(log, ["supply_ma"])
 
     band_figures(run)
     stability_figures(run)

@@ -22,8 +22,12 @@ Vtone2 emf tone sin(0 {emf} 1.585g)
 Rsource emf boardin 50
 Rload rfout 0 50
 
+* hold the clock and the gain state
+Vclk clk 0 0
+Vgain gain_low 0 0
+
 Xpkg boardin rfin rfout vddb vdd package
-Xdut rfin rfout ibias en vdd 0 lna
+Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
 
 .save v(rfout) v(emf)
 

@@ -1,5 +1,6 @@
 """Variants of the rf deck."""
 
+import os
 import re
 import subprocess
 import sys
@@ -65,3 +66,98 @@ def simulate(deck, timeout=600):
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
     return log
+
+
+def run_deck(run, name, text, tag, timeout=1800):
+    """Write one deck into the run folder, run it there and return its log."""
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    log = run / f"{name}.log"
+    print(f"{tag}: running {name}", file=sys.stderr, flush=True)
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    return log
+
+
+def subcircuits(text):
+    """Pins and element lines of every subcircuit of a netlist, by lower-case name."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, body = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            if name in found:
+                raise MeasurementError(f"the netlist defines {name} twice")
+            body = []
+            found[name] = ([word.lower() for word in words[2:] if "=" not in word], body)
+        elif head == ".ends":
+            body = None
+        elif body is not None:
+            body.append([word.lower() for word in words])
+    return found
+
+
+def fill(template, values):
+    """Fill the @NAME@ fields of a deck template, given by its path."""
+    text = Path(template).read_text()
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = sorted(set(re.findall(r"@([A-Z0-9_]+)@", text)))
+    if left:
+        raise MeasurementError(f"{Path(template).name}: fields {', '.join(left)} are not filled")
+    return text
+
+
+def signed_off_cells():
+    """Names of the subcircuits in $SIGNOFF_NETLIST."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def amplifier_wrapper(run, cells):
+    """Write the amplifier for a deck that includes the signed-off cells itself.
+
+    The cell files that ip/lna.spice includes are left out, so no cell is
+    defined twice, and its other includes keep their files.
+    """
+    lines, included = [], []
+    for line in (ROOT / "ip" / "lna.spice").read_text().splitlines():
+        match = re.fullmatch(r"(?i)\.include\s+(\S+)\s*", line)
+        if match:
+            path = (ROOT / "ip" / match.group(1)).resolve()
+            if path.suffix == ".spice" and path.stem.lower() in cells:
+                included.append(path.stem.lower())
+                continue
+            line = f".include {path}"
+        lines.append(line)
+    if included.count("lna_core") != 1:
+        raise MeasurementError("ip/lna.spice must include lna_core.spice once")
+    path = run / "lna.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def controller_copy(run):
+    """Copy the controller's subcircuit into the run folder with $ROOT filled in.
+
+    signoff fills $ROOT only in the decks that it runs itself.
+    """
+    image = ROOT / "build" / "rtl" / "gain_control.vvp"
+    if not image.is_file():
+        raise MeasurementError(f"{image} is missing; run make rtl")
+    text = (BENCHES / "controller.spice").read_text().replace("$ROOT", str(ROOT))
+    path = run / "controller.spice"
+    path.write_text(text)
+    return path

@@ -3,8 +3,9 @@
 .subckt output_match TANK RFOUT VDD VSS
 
 * tank capacitance
-* 0.49 pF tunes Ld with the divider and M2's drain capacitance to 1.575 GHz
-XCd TANK VSS cap_cmim w=18u l=18u
+* 0.23 pF tunes Ld to 1.575 GHz with the divider, M2's drain, the off gain
+* switch (175 fF) and the level detectors' taps (53 fF)
+XCd TANK VSS cap_cmim w=12.4u l=12.4u
 
 * tank resistor
 * 1.06 kohm in parallel with the drawn Ld (Q 6.3 to 9.0 over the corners) sets

@@ -139,6 +139,51 @@ def crossing(time, values, level, after=None, rising=True):
     return crossings[0]
 
 
+def crossings(time, values, level, start, stop, rising=True):
+    """Every time in [start, stop] at which the waveform crosses `level`."""
+    cut_time, cut_values = window(time, values, start, stop)
+    above = cut_values >= level if rising else cut_values <= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - cut_values[index]) / (cut_values[index + 1] - cut_values[index])
+    return cut_time[index] + fraction * (cut_time[index + 1] - cut_time[index])
+
+
+def logic_levels(time, values, at, threshold):
+    """Logic level (0 or 1) of a waveform at each time in `at`."""
+    time, values = waveform(time, values)
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasurementError(
+            f"sample times {at.min():.6g} to {at.max():.6g} s lie outside the data "
+            f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    return (np.interp(at, time, values) > threshold).astype(int)
+
+
+def running_mean(time, values, span, start, stop):
+    """Mean over `span` centred on each sample inside [start + span/2, stop - span/2].
+
+    The mean is exact for the linearly interpolated waveform, so a ripple whose
+    period is `span` leaves no trace, whatever the sample spacing.
+    """
+    if not span > 0:
+        raise MeasurementError(f"span {span!r} must be positive")
+    cut_time, cut_values = window(time, values, start, stop, points=3)
+    area = np.concatenate(([0.0], np.cumsum(np.diff(cut_time) * (cut_values[1:] + cut_values[:-1]) / 2)))
+    centres = cut_time[(cut_time >= start + span / 2) & (cut_time <= stop - span / 2)]
+    if centres.size < 3:
+        raise MeasurementError(
+            f"{start:.6g} to {stop:.6g} s holds {centres.size} samples a half span from its ends, needs 3")
+
+    # integrate the linear pieces up to each end of the span
+    def integral(at):
+        index = np.clip(np.searchsorted(cut_time, at, side="right") - 1, 0, cut_time.size - 2)
+        dt = at - cut_time[index]
+        slope = (cut_values[index + 1] - cut_values[index]) / (cut_time[index + 1] - cut_time[index])
+        return area[index] + dt * (cut_values[index] + slope * dt / 2)
+
+    return centres, (integral(centres + span / 2) - integral(centres - span / 2)) / span
+
+
 def settling_time(time, values, start, final, tolerance, stop=None):
     """Time from `start` until the waveform stays within final +- tolerance * |final|.
 

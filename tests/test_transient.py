@@ -115,6 +115,60 @@ def test_crossing_of_a_ramp():
         transient.crossing(time, values, 0.6, rising=False)
 
 
+def test_running_mean_removes_a_periodic_ripple():
+    period = 1 / 16.368e6
+    time = uneven_grid(0, 600e-9, 0.3e-9)
+    settle = 5.0 * (1 - np.exp(-time / 50e-9))
+    phase = 2 * np.pi * time / period
+    ripple = 0.4 * np.sin(phase) + 0.2 * np.cos(3 * phase)
+    centres, means = transient.running_mean(time, settle + ripple, period, 0.0, 600e-9)
+    expected = transient.running_mean(time, settle, period, 0.0, 600e-9)[1]
+    print(f"{centres.size} centres, largest error {np.max(np.abs(means - expected)):.3g}")
+    assert centres[0] >= period / 2 and centres[-1] <= 600e-9 - period / 2
+    assert np.allclose(means, expected, atol=1e-3)
+
+    # half the span leaves the ripple in
+    _, halves = transient.running_mean(time, settle + ripple, period / 2, 0.0, 600e-9)
+    assert np.max(np.abs(halves - transient.running_mean(time, settle, period / 2, 0.0, 600e-9)[1])) > 0.05
+
+    # a linear ramp keeps its centre value
+    ramp = 2.0 * time / 600e-9
+    centres, means = transient.running_mean(time, ramp, period, 0.0, 600e-9)
+    assert np.allclose(means, 2.0 * centres / 600e-9, atol=1e-12)
+
+
+def test_running_mean_refuses_a_short_window():
+    time = uneven_grid(0, 100e-9, 1e-9)
+    with pytest.raises(MeasurementError, match="half span"):
+        transient.running_mean(time, np.ones(time.size), 61e-9, 20e-9, 80e-9)
+    with pytest.raises(MeasurementError, match="positive"):
+        transient.running_mean(time, np.ones(time.size), 0.0, 0.0, 80e-9)
+
+
+def test_crossings_of_a_square_clock():
+    period = 1 / 16.368e6
+    time = uneven_grid(0, 400e-9, 0.05e-9)
+    phase = np.mod(time - 5e-9, period)
+    values = np.interp(phase, [0, 1e-9, period / 2, period / 2 + 1e-9, period], [0, 1.2, 1.2, 0, 0])
+    rising = transient.crossings(time, values, 0.6, 10e-9, 400e-9)
+    falling = transient.crossings(time, values, 0.6, 10e-9, 400e-9, rising=False)
+    print(f"rising edges at {np.round(rising * 1e9, 3)} ns")
+    assert rising.size == 6
+    assert np.allclose(np.diff(rising), period, atol=1e-15)
+    assert rising[0] == pytest.approx(5.5e-9 + period, abs=1e-15)
+    assert falling[0] == pytest.approx(5.5e-9 + period / 2, abs=1e-15)
+    assert transient.crossings(time, values, 1.5, 10e-9, 400e-9).size == 0
+
+
+def test_logic_levels_at_given_times():
+    time = uneven_grid(0, 100e-9, 0.5e-9)
+    values = np.where(time > 40e-9, 1.2, 0.0)
+    levels = transient.logic_levels(time, values, [10e-9, 39e-9, 41e-9, 90e-9], 0.6)
+    assert list(levels) == [0, 0, 1, 1]
+    with pytest.raises(MeasurementError, match="outside the data"):
+        transient.logic_levels(time, values, [10e-9, 120e-9], 0.6)
+
+
 # Windows and points
 
 def test_window_outside_the_data():
@@ -205,36 +259,51 @@ def test_rc_deck_truncated_and_garbled(rc_run, tmp_path):
 
 # Function bench post script
 
-def function_waveforms(folder, gain_db=15.0, gain_drift_db=0.0, current_drift=0.0, stop=620e-9):
+CLOCK_PERIOD = 1 / 16.368e6
+
+
+def function_waveforms(folder, gain_db=15.0, gain_drift_db=0.0, current_drift=0.0, stop=690e-9,
+                       over_edges=(), gain_low_at=None, clock_period=CLOCK_PERIOD):
     """Write a function.txt that the post script's timing fits.
 
     The supply settles exponentially (tau 50 ns) from EN's half-supply crossing
-    at 30.5 ns to 5.4 mA, with a 0.6 mA ripple during the tone at 530 ns.
+    at 30.5 ns to 5.4 mA, with a 0.6 mA ripple during the tone at 320 ns.
     The output tone grows by gain_drift_db and the current by current_drift
-    per 40 ns window.
+    per 40 ns window. OVER is high around each rising clock edge counted in
+    `over_edges` from the first, and GAIN_LOW rises at `gain_low_at`.
     """
     vdd = 1.2
-    coarse = np.arange(0, 530e-9, 1e-9)
-    time = np.concatenate((coarse, uneven_grid(530e-9, stop, PERIOD / 60, seed=3)))
+    coarse = np.arange(0, 320e-9, 1e-9)
+    time = np.concatenate((coarse, uneven_grid(320e-9, stop, PERIOD / 60, seed=3)))
     time = np.unique(np.round(time, 16))
 
     enable = vdd * np.clip((time - 30e-9) / 1e-9, 0, 1)
     settled = time > 30.5e-9
     current = np.full(time.shape, 0.1e-3)
     current[settled] = 5.4e-3 - 5.3e-3 * np.exp(-(time[settled] - 30.5e-9) / 50e-9)
-    playing = time >= 530e-9
-    windows = (time - 540e-9) / 40e-9
+    playing = time >= 320e-9
+    windows = (time - 610e-9) / 40e-9
     current *= 1 + current_drift * np.where(playing, windows, 0)
-    current += np.where(playing, 0.6e-3 * np.sin(2 * np.pi * FREQUENCY * (time - 530e-9)), 0)
+    current += np.where(playing, 0.6e-3 * np.sin(2 * np.pi * FREQUENCY * (time - 320e-9)), 0)
 
     amplitude = 10 ** ((gain_db + gain_drift_db * windows) / 20) * math.sqrt(4e-5) / 2
-    output = np.where(playing, amplitude * np.sin(2 * np.pi * FREQUENCY * (time - 530e-9)), 0)
+    output = np.where(playing, amplitude * np.sin(2 * np.pi * FREQUENCY * (time - 320e-9)), 0)
 
-    rows = ["time v(rfout) isupply v(en)"]
-    rows += [f"{t:.12e} {v:.10e} {i:.10e} {e:.10e}"
-             for t, v, i, e in zip(time, output, current, enable)]
+    # square clock from 5 ns with 1 ns edges
+    phase = np.mod(time - 5e-9, clock_period)
+    clock = np.interp(phase, [0, 1e-9, clock_period / 2, clock_period / 2 + 1e-9, clock_period],
+                      [0, vdd, vdd, 0, 0])
+    clock[time < 5e-9] = 0
+    over = np.zeros(time.shape)
+    for count in over_edges:
+        edge = 5.5e-9 + count * clock_period
+        over[(time > edge - 5e-9) & (time < edge + 5e-9)] = vdd
+    gain_low = np.zeros(time.shape) if gain_low_at is None else np.where(time > gain_low_at, vdd, 0)
+
+    rows = ["time v(rfout) isupply v(en) v(clk) v(over) v(gain_low)"]
+    rows += [f"{t:.12e} {v:.10e} {i:.10e} {e:.10e} {c:.10e} {o:.10e} {g:.10e}"
+             for t, v, i, e, c, o, g in zip(time, output, current, enable, clock, over, gain_low)]
     (folder / "function.txt").write_text("\n".join(rows) + "\n")
-
 
 
 def test_post_script_figures(tmp_path, post_script):
@@ -246,15 +315,30 @@ def test_post_script_figures(tmp_path, post_script):
     assert figures["gain_early_db"] == pytest.approx(15.0, abs=0.01)
     assert figures["power_mw"] == pytest.approx(1.2 * 5.4, rel=1e-3)
     assert figures["idle_ma"] == pytest.approx(0.1, rel=1e-3)
-    assert figures["enable_ns"] == pytest.approx(50 * math.log(5.3 / 0.054), abs=1.0)
+    # The clock-period mean of an exponential lags its value by sinh(x) / x.
+    x = CLOCK_PERIOD / (2 * 50e-9)
+    assert figures["enable_ns"] == pytest.approx(50 * math.log(5.3 / 0.054 * math.sinh(x) / x), abs=1.0)
+    assert figures["over_samples"] == 0
+    assert figures["gain_low"] == 0
 
 
-@pytest.mark.parametrize("damage", ["gain drifts", "current drifts", "run cut short"])
+def test_post_script_counts_over_and_the_step(tmp_path, post_script):
+    # The controller acts from edge 8, the eighth after EN, so edge 7 is not counted.
+    function_waveforms(tmp_path, over_edges=(2, 7, 8, 9, 11), gain_low_at=660e-9)
+    code, figures = post_script(POST, tmp_path)
+    print(figures)
+    assert code == 0
+    assert figures["over_samples"] == 3
+    assert figures["gain_low"] == 1
+
+
+@pytest.mark.parametrize("damage", ["gain drifts", "current drifts", "run cut short", "wrong clock"])
 def test_post_script_refuses(tmp_path, post_script, damage):
     settings = {
         "gain drifts": {"gain_drift_db": 0.15},
         "current drifts": {"current_drift": 0.015},
-        "run cut short": {"stop": 600e-9},
+        "run cut short": {"stop": 670e-9},
+        "wrong clock": {"clock_period": CLOCK_PERIOD * 1.01},
     }[damage]
     function_waveforms(tmp_path, **settings)
     code, figures = post_script(POST, tmp_path)

@@ -10,9 +10,14 @@ Vdd vddb 0 {vdd}
 Ibias vddb ibias 100u
 Ven en 0 {vdd}
 
+* hold the clock and the gain state
+* A dac_bridge reads 0 V at the operating point, so an AC bench sets both from sources.
+Vclk clk 0 0
+Vgain gain_low 0 0
+
 * amplifier on its board
 Xpkg boardin rfin rfout vddb vdd package
-Xdut rfin rfout ibias en vdd 0 lna
+Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
 
 * ports
 V1 boardin 0 dc 0 ac 1 portnum 1 z0 50
