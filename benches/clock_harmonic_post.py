@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kabel import MeasurementError
 from kabel import transient
-from kabel.spice import read_wrdata
+from kabel.spice import check_cosim, read_wrdata
 
 CLOCK = 16.368e6
 HARMONIC = 96
@@ -21,6 +21,7 @@ FIRST_EDGE = 5
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    check_cosim(folder / "run.log")
     data = read_wrdata(folder / "clock_harmonic.txt", ["v(rfout)", "v(clk)"])
     time = data["scale"]
     print(f"clock_harmonic_post: read {time.size} points up to {time[-1] * 1e9:.1f} ns", file=sys.stderr)

@@ -11,9 +11,12 @@ Ainputs [CLK EN OVER UNDER MODE1 MODE0 DWELL1 DWELL0]
 
 * run the RTL in Icarus
 * make rtl must have compiled the .vvp file before a run. Its path starts
-* with $ROOT, which signoff replaces in included files too, because a run
-* works in a folder of its own. The output delay stands for the clock to Q
-* of the kit's sg13g2_dfrbpq_1, 0.16 to 0.26 ns at typ with a light load.
+* with $ROOT, because a run works in a folder of its own. ngspice folds the
+* path to lower case, so it must reach ngspice without capitals: signoff
+* copies the image into the run folder of a deck that it runs, and
+* benches/variant.py does the same for the command benches. The output delay
+* stands for the clock to Q of the kit's sg13g2_dfrbpq_1, 0.16 to 0.26 ns at
+* typ with a light load.
 Alogic [clk_d en_d over_d under_d mode1_d mode0_d dwell1_d dwell0_d] [gain_low_d] controller_logic
 .model controller_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gain_control.vvp"] delay=200p
 

@@ -38,8 +38,9 @@ Xcontrol clk en over under mode1 mode0 dwell1 dwell0 gain_low controller
 * the detectors' settling and three clock periods before the gain windows, 610
 * to 650 and 650 to 690 ns. The controller acts from the eighth clock edge
 * after EN (494 ns), so a detector that trips at -40 dBm steps the gain at
-* 555 ns, before the windows. The default trtol holds the tone near 20 ps steps, and
-* the gain then reads about 0.04 dB above a run at 2 ps steps.
+* 555 ns, before the windows. The default trtol holds the tone near 20 ps steps,
+* and the gain at tt then reads 19.06 dB, 0.24 dB under a run at trtol 1 (about
+* 10 ps steps, 19.29 dB) and 0.29 dB under the rf bench's S21.
 Vtone tone 0 sin(0 {sqrt(8*50*1e-7)} 1.575g 320n)
 Rsource tone boardin 50
 Rload rfout 0 50
@@ -51,6 +52,11 @@ Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
 
 .control
 set num_threads=1
+* keep the default time-step control
+* With any XSPICE A device in the circuit ngspice lowers trtol from 7 to 1,
+* which halved the tone's time step and doubled the run time. xtrtol keeps
+* the default of the decks without the controller.
+set xtrtol=7
 
 * run from EN low to the end of the second window
 tran 1n 690n

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kabel import MeasurementError
 from kabel import transient
-from kabel.spice import read_wrdata
+from kabel.spice import check_cosim, read_wrdata
 
 # timing of function.sp
 IDLE = (10e-9, 30e-9)
@@ -36,6 +36,9 @@ def report(message):
 
 def figures(folder, vdd):
     """Measure the bench's figures from its wrdata file in `folder`."""
+    # refuse a run whose controller did not load
+    check_cosim(Path(folder) / "run.log")
+
     # read the waveforms
     data = read_wrdata(Path(folder) / "function.txt",
                        ["v(rfout)", "isupply", "v(en)", "v(clk)", "v(over)", "v(gain_low)"])

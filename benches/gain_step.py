@@ -16,7 +16,7 @@ from kabel import MeasurementError
 from kabel import transient
 from kabel.ports import check_ports
 from kabel.rf import network, s_db_at
-from kabel.spice import read_wrdata
+from kabel.spice import check_cosim, read_wrdata
 from rf_post import CENTRE, VECTORS
 from variant import amplifier_wrapper, controller_copy, fill, signed_off_cells, simulate
 
@@ -125,7 +125,7 @@ def main():
         "TONE_START": f"{TONE_START:.6g}",
         "STOP": f"{WINDOWS[-1][1]:.6g}",
     }))
-    simulate(deck, timeout=None)
+    check_cosim(simulate(deck, timeout=None))
     values = step_figures(run, vdd)
     values["s21_low_db"] = s21_low
     values["gain_error_db"] = values["gain_db"] - s21_low

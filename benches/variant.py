@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -150,14 +151,22 @@ def amplifier_wrapper(run, cells):
 
 
 def controller_copy(run):
-    """Copy the controller's subcircuit into the run folder with $ROOT filled in.
+    """Copy the controller's subcircuit and its Icarus image into the run folder.
 
-    signoff fills $ROOT only in the decks that it runs itself.
+    signoff fills $ROOT only in the decks that it runs itself. ngspice folds
+    the image's path in sim_args to lower case, so the copy names the image
+    by its place in the run folder, where ngspice runs, and not by a path
+    that may hold capitals.
     """
     image = ROOT / "build" / "rtl" / "gain_control.vvp"
     if not image.is_file():
         raise MeasurementError(f"{image} is missing; run make rtl")
-    text = (BENCHES / "controller.spice").read_text().replace("$ROOT", str(ROOT))
+    shutil.copyfile(image, run / "gain_control.vvp")
+    text = (BENCHES / "controller.spice").read_text()
+    text, count = re.subn(r'sim_args=\["\$ROOT/build/rtl/gain_control\.vvp"\]',
+                          'sim_args=["./gain_control.vvp"]', text)
+    if count != 1:
+        raise MeasurementError("benches/controller.spice must name $ROOT/build/rtl/gain_control.vvp once")
     path = run / "controller.spice"
     path.write_text(text)
     return path

@@ -9,10 +9,17 @@ from kabel import MeasurementError
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 FIGURE = re.compile(r"\s*([^\s=]+)\s*=\s*(\S*)(.*)")
+# ngspice carries on when d_cosim can't load its image, with no logic running
+# and its outputs at the bridge's undefined level.
+COSIM_FAILURES = [
+    re.compile(r"unable to open input file", re.IGNORECASE),
+    re.compile(r"mismatched XSPICE/co-simulator", re.IGNORECASE),
+]
 FAILURES = [
     re.compile(r"^\s*(?:fatal\s+)?error\b(?!\s*=)", re.IGNORECASE),
     re.compile(r"^\s*\.?meas(?:ure)?\s.*\bfailed!", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    *COSIM_FAILURES,
 ]
 
 
@@ -98,6 +105,11 @@ def log_lines(path, patterns, tool):
     if failures:
         raise MeasurementError(f"{tool} reported a failure:\n" + "\n".join(failures[:10]))
     return lines
+
+
+def check_cosim(path):
+    """Refuse an ngspice log in which the co-simulated logic did not load."""
+    log_lines(path, COSIM_FAILURES, "ngspice's co-simulation")
 
 
 def read_figures(path, names):

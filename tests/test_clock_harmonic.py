@@ -1,6 +1,7 @@
 """Post script of the clock harmonic bench."""
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +14,16 @@ VDD = 1.2
 HARMONIC_DBM = 10 * math.log10((2e-6) ** 2 / 100 / 1e-3)
 
 
-def harmonic_waveforms(folder, stop=440e-9, period=PERIOD, vectors=("v(rfout)", "v(clk)")):
+def harmonic_waveforms(folder, stop=440e-9, period=PERIOD, vectors=("v(rfout)", "v(clk)"),
+                       log="cosim_loaded.log"):
     """Write a clock_harmonic.txt with the clock's 96th harmonic at 2 uV on RFOUT from 280 ns.
 
     Before 280 ns, between the fifth and sixth rising edges, the harmonic is
     20 uV. RFOUT also carries 5 mV of the clock itself, 8 uV each of the 95th
-    and 97th harmonics and a 0.3 mV offset.
+    and 97th harmonics and a 0.3 mV offset. The run's log is a copy of `log`
+    from tests/cases.
     """
+    shutil.copyfile(ROOT / "tests" / "cases" / log, folder / "run.log")
     time = np.linspace(0, stop, round(stop / 40e-12) + 1)
     phase = 2 * np.pi * (time - 5.5e-9) / period
     harmonic = np.where(time < 280e-9, 20e-6, 2e-6)
@@ -61,6 +65,7 @@ DAMAGES = {
     "clock not saved": ({"vectors": ("v(rfout)",)}, None, "v(clk) missing"),
     "run cut short": ({"stop": 420e-9}, None, "7 rising clock edges"),
     "wrong clock": ({"period": PERIOD * 1.01}, None, "not a 16.368 MHz clock"),
+    "controller not loaded": ({"log": "cosim_unloaded.log"}, None, "Unable to open input file"),
 }
 
 

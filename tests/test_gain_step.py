@@ -107,3 +107,31 @@ def test_step_figures_refuse(tmp_path, damage):
     with pytest.raises(MeasurementError, match=message) as error:
         gain_step.step_figures(tmp_path, VDD)
     print(f"{damage}: {error.value}")
+
+
+def test_controller_copy_names_the_image_in_the_run_folder(tmp_path, monkeypatch):
+    # ngspice folds sim_args to lower case, so a run folder with capitals must
+    # not appear in the path that the copy gives d_cosim.
+    import variant
+    root = tmp_path / "Clone"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "gain_control.vvp").write_text("image\n")
+    (root / "benches").mkdir()
+    source = (variant.BENCHES / "controller.spice").read_text()
+    (root / "benches" / "controller.spice").write_text(source)
+    monkeypatch.setattr(variant, "ROOT", root)
+    monkeypatch.setattr(variant, "BENCHES", root / "benches")
+    run = tmp_path / "Run"
+    run.mkdir()
+    text = variant.controller_copy(run).read_text()
+    assert (run / "gain_control.vvp").read_text() == "image\n"
+    assert 'sim_args=["./gain_control.vvp"]' in text
+    line = next(line for line in text.splitlines() if "sim_args" in line)
+    assert "$ROOT" not in line and str(tmp_path) not in line
+
+
+def test_controller_copy_refuses_a_missing_image(tmp_path, monkeypatch):
+    import variant
+    monkeypatch.setattr(variant, "ROOT", tmp_path)
+    with pytest.raises(MeasurementError, match="make rtl"):
+        variant.controller_copy(tmp_path)

@@ -1,6 +1,7 @@
 """Transient measurements and the function bench's post script."""
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ from kabel import transient
 from kabel.spice import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "function_post.py"
 FREQUENCY = 1.575e9
 PERIOD = 1 / FREQUENCY
@@ -263,15 +265,17 @@ CLOCK_PERIOD = 1 / 16.368e6
 
 
 def function_waveforms(folder, gain_db=15.0, gain_drift_db=0.0, current_drift=0.0, stop=690e-9,
-                       over_edges=(), gain_low_at=None, clock_period=CLOCK_PERIOD):
+                       over_edges=(), gain_low_at=None, clock_period=CLOCK_PERIOD, log="cosim_loaded.log"):
     """Write a function.txt that the post script's timing fits.
 
     The supply settles exponentially (tau 50 ns) from EN's half-supply crossing
     at 30.5 ns to 5.4 mA, with a 0.6 mA ripple during the tone at 320 ns.
     The output tone grows by gain_drift_db and the current by current_drift
     per 40 ns window. OVER is high around each rising clock edge counted in
-    `over_edges` from the first, and GAIN_LOW rises at `gain_low_at`.
+    `over_edges` from the first, and GAIN_LOW rises at `gain_low_at`. The
+    run's log is a copy of `log` from tests/cases.
     """
+    shutil.copyfile(CASES / log, folder / "run.log")
     vdd = 1.2
     coarse = np.arange(0, 320e-9, 1e-9)
     time = np.concatenate((coarse, uneven_grid(320e-9, stop, PERIOD / 60, seed=3)))
@@ -332,13 +336,15 @@ def test_post_script_counts_over_and_the_step(tmp_path, post_script):
     assert figures["gain_low"] == 1
 
 
-@pytest.mark.parametrize("damage", ["gain drifts", "current drifts", "run cut short", "wrong clock"])
+@pytest.mark.parametrize("damage", ["gain drifts", "current drifts", "run cut short", "wrong clock",
+                                    "controller not loaded"])
 def test_post_script_refuses(tmp_path, post_script, damage):
     settings = {
         "gain drifts": {"gain_drift_db": 0.15},
         "current drifts": {"current_drift": 0.015},
         "run cut short": {"stop": 670e-9},
         "wrong clock": {"clock_period": CLOCK_PERIOD * 1.01},
+        "controller not loaded": {"log": "cosim_unloaded.log"},
     }[damage]
     function_waveforms(tmp_path, **settings)
     code, figures = post_script(POST, tmp_path)

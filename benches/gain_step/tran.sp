@@ -46,6 +46,11 @@ Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
 
 .control
 set num_threads=1
+* keep the default time-step control
+* With any XSPICE A device in the circuit ngspice lowers trtol from 7 to 1,
+* which halved the tone's time step and doubled the run time. xtrtol keeps
+* the default of the decks without the controller.
+set xtrtol=7
 tran 1n @STOP@
 set wr_singlescale
 set wr_vecnames
