@@ -25,7 +25,9 @@ def main():
     substrate = ROOT / "build" / "coils" / "substrate.spice"
     if not substrate.is_file():
         raise MeasurementError(f"{substrate} is missing; run make layout")
-    deck = rf_deck(run, "schematic", [os.environ["SIGNOFF_HEADER"], ROOT / "ip" / "lna_core_wires.spice", substrate])
+    # The starting guess keeps the operating point at ff_cold to seconds.
+    deck = rf_deck(run, "schematic", [os.environ["SIGNOFF_HEADER"], ROOT / "ip" / "lna_core_wires.spice", substrate,
+                                      ROOT / "benches" / "schematic_start.spice"])
 
     # run ngspice
     log = simulate(deck)

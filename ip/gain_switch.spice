@@ -28,12 +28,4 @@ XRshunt MID DRAIN VSS rppd w=31u l=0.5u
 * at TANK when off. Source and body are at VDD, where TANK sits for DC.
 XMsw DRAIN GATE VDD VDD sg13_lv_pmos w=300u l=0.13u ng=30
 
-* starting guess
-* MID and DRAIN sit at the supply for DC. From ngspice's default guess the
-* operating point at ff_cold warned of a singular matrix at MID and took
-* 55 s with Sparse 1.3 against 3 s from this guess, and each
-* analysis of the schematic rf bench solves it again. 1.2 V only sets where
-* Newton starts, at every corner.
-.nodeset v(MID)=1.2 v(DRAIN)=1.2
-
 .ends gain_switch
