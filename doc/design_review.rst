@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second set of cases (S1, S2) came later from reading the plan, and a second round on the layout, gain and model plan gave L1 to L4. A third round on the drawn spirals and the gain-step mode gave G1 to G5. The table gives each case, its severity, the fix in the design and the test or run that covers it. Where the covering run belongs to later work (layout, model, the gain-step mode), the row says so.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second set of cases (S1, S2) came later from reading the plan, and a second round on the layout, gain and model plan gave L1 to L4. A third round on the drawn spirals and the gain-step mode gave G1 to G5, and a reading of the landed design with the drawn spirals gave D1 and D2. The table gives each case, its severity, the fix in the design and the test or run that covers it. Where the covering run belongs to later work (layout, model, the gain-step mode), the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A gain switch on RFOUT does not step the tank. Shorting RFOUT turns C1 into tank capacitance and takes the load's share of the tank loss away, so the tank's level rose by 0.9 dB at tt while S21 fell, and detectors on the tank would see no step.
      - serious
      - The gain step is a shunt of about 30 ohm from TANK to VDD, so the tank and RFOUT fall together. A row holds the tank's step to the RFOUT step within 1 dB.
-     - Not covered yet. The gain-step mode, which follows the drawn coils, brings the switch, its bench and the row.
+     - rf_low bench (``benches/rf_low.sp``), which runs both states with the switch gate set through the driver: row gain_step (11 to 13 dB) and row step_match (the tank's step less the RFOUT step, within 1 dB) at every corner
    * - G2
      - A coil cell whose extracted netlist holds only the inductor2 instance stops signoff's extraction, because it holds 0 fF against the 106 fF that Magic finds on Ld, and signoff takes only kit devices, R and C in that netlist.
      - serious
@@ -106,9 +106,19 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The function bench's tone runs 90 ns, shorter than a detector's settling and two clock periods, so the row that a -40 dBm tone must not step the gain could not fail.
      - minor
      - The tone runs for the detector's settling and three clock periods before the windows, and the bench prints GAIN_LOW and the count of OVER samples.
-     - Not covered yet. It comes with the gain-step mode's function bench.
+     - function bench with the controller acting through d_cosim: the tone starts at 320 ns, 290 ns after EN, and runs to 690 ns, past the controller's first acting edge (the eighth after EN, about 490 ns) and three more periods; rows no_step (GAIN_LOW) and no_over (OVER samples from the acting edge) at every corner
    * - G5
      - The hysteresis is the tap ratio (16 dB) less the gain step, so a 13.5 dB step inside a 10 to 14 dB row would leave 2.5 dB, under a 3 dB floor.
      - minor
      - The step row is 11 to 13 dB and the hysteresis row 3 to 6 dB.
-     - Not covered yet. It comes with the gain-step mode's rf and threshold benches.
+     - rf_low bench, row gain_step; threshold bench, rows hysteresis and hysteresis_mismatch (16 samples), and the swapped_taps fault, which must turn the hysteresis negative
+   * - D1
+     - The locked Q row of Ls could not run, because signoff asks a row whose bench never uses the corners' supply to say why in its reason, and the locked row had none. It stood open under a 'tool:' row with a row of the project's own in its place.
+     - minor
+     - The locked row carries the reason (Ls runs from M1's source to VSS). The lock was copied and the tool row and the stand-in row were removed.
+     - coil bench in ``signoff/ls_coil.toml``, row q at every corner
+   * - D2
+     - The model's lower coil Q is not the cautious case for S12 and K. Palace reads Q 11.1 on the final Ld and 11.7 on the final Ls, against the model's 7.5, and a higher Q raises the tank's impedance, S21 and S12.
+     - minor
+     - The review's run with both coils' series resistance scaled to Palace's Q kept every row at ss_hot and ff_hot_1v08 (its figures are in the review, not rerun here). The fix is a recorded variant with the coils at Palace's Q at those two corners, and the datasheet calls the lower Q cautious only for NF and the Q rows.
+     - Not covered yet: the variant is not built. It is a recorded run beside the rows, not a row, so no pending row stands for it.

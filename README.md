@@ -1,6 +1,6 @@
 # kabel GPS L1 LNA
 
-kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive navigation receiver, designed at transistor level in IHP SG13G2. It is an inductively degenerated cascode. The input device M1 is split into 120 narrow fingers to hold gate resistance down, and each finger shares an uncontacted drain diffusion with one finger of the equal-size cascode M2. An off-chip Lg and an on-chip cap_cmim couple the input, and the source coil Ls sets the input's real part. A tank of Ld, Cd and Rtank with a capacitive divider drives the 50 ohm output, and a 1:60 current mirror biases M1 from the bench's 100 uA through a 10 kohm rppd resistor. EN gates the bias. Ld and Ls are spirals drawn with the kit's inductor2 PCell, each a cell of its own beside the core.
+kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive navigation receiver, designed at transistor level in IHP SG13G2. It is an inductively degenerated cascode. The input device M1 is split into 120 narrow fingers to hold gate resistance down, and each finger shares an uncontacted drain diffusion with one finger of the equal-size cascode M2. An off-chip Lg and an on-chip cap_cmim couple the input, and the source coil Ls sets the input's real part. A tank of Ld, Cd and Rtank with a capacitive divider drives the 50 ohm output, and a 1:60 current mirror biases M1 from the bench's 100 uA through a 10 kohm rppd resistor. EN gates the bias. Ld and Ls are spirals drawn with the kit's inductor2 PCell, each a cell of its own beside the core. For strong signals a gain-step mode steps the gain down by about 12 dB: a shunt on the tank, two detectors on capacitive taps of the tank with a replica for the reference, two clocked comparators, and a synchronous controller (`rtl/gain_control.sv`) that decides the state with hysteresis in level and time. The gain-step blocks are transistor subcircuits on the schematic beside the drawn core; they are not drawn yet.
 
 ```
  board          | die (pad + ESD 150 fF)   lna_core                                    | drawn coils
@@ -13,56 +13,87 @@ kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive 
                                                Cd, Rtank to VDD, C1 TANK-RFOUT,       |
                                                C2, Rbleed                             |
  50 ohm ---------------- RFOUT -- pad        Cdec 44 pF on VDD, Rcg and Ccg on M2's gate
+
+ gain-step blocks (schematic, beside the core)
+ TANK --+-- gain_switch: 4.4 pF MIM (200 ohm rppd across) -- 6.5 ohm rppd -- PMOS 300 um -- VDD
+        |                                                     gate <-- driver (3 inverters) <-- GAIN_LOW
+        +-- attack tap (0.128) -- detector --> ATTACK --> comparator --> OVER  --+
+        +-- release tap (0.82) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
+                                  replica ---> REF (both comparators)            CLK, EN, MODE[1:0], DWELL[1:0]
 ```
 
 Datasheet of the kabel GPS L1 low-noise amplifier tells you how to use the amplifier and its behavioural model, and gives the design equations, the sizes and the plots.
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, before the commits that changed only the documents (its figures and the notes). `signoff run` ended in SIGNOFF PASS for `signoff/lna.toml`, `signoff/lna_core.toml` and `signoff/ld_coil.toml`, with all four planted faults caught, and in SIGNOFF OPEN for `signoff/ls_coil.toml`, whose one open row is the tool row in `signoff/pending` (Sign-off, below). The whole `.ci/run` took 5.9 minutes.
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, the third after the gain-step mode was added, before the commits that changed only the documents. `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml`, `signoff/ld_coil.toml` and `signoff/ls_coil.toml`, and in SIGNOFF OPEN for `signoff/lna.toml`: all 46 rows were met, four of the five planted faults were caught, and the swapped-divider fault, which the s21 row no longer catches, is the one listed miss in `signoff/pending` (Sign-off, below). The whole `.ci/run` took 31.7 minutes (1900 s) on 8 cores.
 
 | row | limit | drawn coils, worst | at | lumped coils, worst | at |
 |---|---|---|---|---|---|
-| NF at 1.575 GHz (.noise) | at most 3.5 dB | 1.22 dB | ss_hot | 1.25 dB | ss_hot |
-| S21 at 1.575 GHz | at least 13 dB | 18.06 dB | ss_hot | 17.39 dB | ss_hot |
-| S11, 1.565 to 1.585 GHz | at most -8 dB | -11.01 dB | ss_hot | -10.40 dB | ss_hot |
-| S12 at 1.575 GHz | at most -30 dB | -32.78 dB | ss_hot | -33.08 dB | ss_hot |
-| K, 0.1 to 10 GHz | above 1 | 2.14 | ss_hot | 1.95 | ss_cold |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.993 | ss_hot | 0.993 | ss_cold |
-| K, 0.1 to 10 GHz, schematic with wire loads | above 1 | 3.42 | tt | | |
-| abs(delta), 0.1 to 10 GHz, schematic with wire loads | below 1 | 0.991 | ss_hot | | |
-| power at tt, bias included | at most 13 mW | 6.97 mW | tt | | |
-| gain of a -40 dBm tone after enable, tt | at least 13 dB | 19.35 dB | tt | | |
-| gain of a -40 dBm tone after enable | at least 13 dB | 18.04 dB | ss_hot | | |
+| NF at 1.575 GHz (.noise) | at most 3.5 dB | 1.23 dB | ss_hot | 1.25 dB | ss_hot |
+| S21 at 1.575 GHz | at least 13 dB | 18.07 dB | ss_hot | 17.42 dB | ss_hot |
+| S11, 1.565 to 1.585 GHz | at most -8 dB | -10.90 dB | ss_hot | -10.30 dB | ss_hot |
+| S12 at 1.575 GHz | at most -30 dB | -32.76 dB | ss_hot | -33.06 dB | ss_hot |
+| K, 0.1 to 10 GHz | above 1 | 2.37 | tt | 2.58 | ss_hot |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.987 | ss_hot | 0.986 | ss_cold |
+| K, 0.1 to 10 GHz, schematic with wire loads | above 1 | 3.51 | tt | | |
+| abs(delta), 0.1 to 10 GHz, schematic with wire loads | below 1 | 0.985 | ss_hot | | |
+| power at tt, bias included | at most 13 mW | 7.00 mW | tt | | |
+| gain of a -40 dBm tone after enable, tt | at least 13 dB | 19.06 dB | tt | | |
+| gain of a -40 dBm tone after enable | at least 13 dB | 17.77 dB | ss_hot | | |
 | supply current with EN low | at most 0.2 mA | 0.100 mA | ss_hot | | |
-| NF over 16 mismatch samples | at most 3.5 dB | 0.92 dB | tt | | |
-| S21 over 16 mismatch samples | at least 13 dB | 19.17 dB | tt | | |
-| IIP3, tones at 1.575 and 1.585 GHz | at least -12 dBm | +1.58 dBm | ff_cold | | |
-| model S21 against transistors | within 1 dB | 0.043 dB | ff_cold | | |
+| NF over 16 mismatch samples | at most 3.5 dB | 0.93 dB | tt | | |
+| S21 over 16 mismatch samples | at least 13 dB | 19.16 dB | tt | | |
+| IIP3, tones at 1.575 and 1.585 GHz | at least -12 dBm | +1.31 dBm | ff_cold | | |
+| model S21 against transistors | within 1 dB | 0.309 dB | ff_cold | | |
 | NF, stretch | at most 2.5 dB | 0.91 dB | tt | | |
-| S21, stretch | at least 18 dB | 19.37 dB | tt | | |
+| S21, stretch | at least 18 dB | 19.35 dB | tt | | |
 | coil Q at 1.575 GHz, Ld | at least 5 | 6.27 | ss_hot | | |
 | coil Q at 1.575 GHz, Ls | at least 5 | 6.08 | ss_hot | | |
 
-The coil rows come from the coil bench of each coil's configuration, on its extracted netlist. The IIP3 row is judged on the behavioural model, fitted at each corner on the extracted core and coils. The least K and the greatest |delta| fall at 10 GHz at every corner, where both ports are almost lossless. From 10 to 20 GHz the least K with the drawn coils is 1.82 (ss_cold, 14.3 GHz), a reported figure with no row. The extracted gate node is smaller than the schematic's, because the extracted devices carry pre_layout=0, so part of the gain comes from the extraction. The rf_schematic bench gives the schematic core with the same coils for comparison, and the gate bench (`signoff sim signoff/lna.toml gate --corner tt`, with `--schematic` for the schematic) gives the gate node's capacitance.
+The rows of the project's own for the gain-step mode, from the same run:
+
+| row | limit | worst | at | tt |
+|---|---|---|---|---|
+| gain step, S21 high less S21 low at 1.575 GHz (rf_low) | 11 to 13 dB | 11.84 and 12.50 dB | ss_hot, ss_cold | 12.13 dB |
+| tank step less RFOUT step (rf_low) | within 1 dB | 0.000 dB | all | 0.000 dB |
+| S11 low gain, 1.565 to 1.585 GHz (rf_low) | at most -8 dB | -9.63 dB | ss_hot | -11.14 dB |
+| S12 low gain (rf_low) | at most -30 dB | -44.6 dB | ss_hot | -45.4 dB |
+| K low gain, 0.1 to 10 GHz (rf_low) | above 1 | 3.30 | ff_cold | 3.39 |
+| abs(delta) low gain, 0.1 to 10 GHz (rf_low) | below 1 | 0.984 | ss_hot | 0.983 |
+| NF low gain (rf_low) | at most 3.5 dB | 1.64 dB | ss_hot | 1.13 dB |
+| GAIN_LOW with a -40 dBm tone, controller acting (function) | 0 | 0 | all | 0 |
+| OVER samples with a -40 dBm tone from the controller's first acting edge (function) | 0 | 0 | all | 0 |
+| step time, -20 dBm tone to the switch gate at half supply (gain_step) | at most 500 ns | 156.1 ns | ss_cold | 156.0 ns |
+| gain after the step less the low state's S21 (gain_step) | within 1 dB | -0.22 dB | ss_cold | -0.16 dB |
+| attack level at the input (threshold) | -34 to -24 dBm | -25.64 dBm | ss_hot | -28.64 dBm |
+| hysteresis (threshold) | 3 to 6 dB | 4.04 dB | ss_cold | 4.39 dB |
+| attack level over 16 mismatch samples | -34 to -24 dBm | -27.50 dBm (from -30.40) | tt sample 7 | |
+| hysteresis over 16 mismatch samples | 3 to 6 dB | 3.26 dB (to 5.64) | tt sample 14 | |
+| controller testbench failures (Icarus, RTL) | 0 | 0 | | |
+| unknown GAIN_LOW after EN low and high (Icarus, RTL) | 0 | 0 | | |
+
+`make logic-netlist` ran both logic benches on the synthesised netlist in the same run with no failure and no unknown output. The transient gain readings (function, gain_step) sit about 0.2 dB under the AC figures at ngspice's default time-step control (Design failures, "Transient benches slowed by the controller").
+
+The coil rows come from the coil bench of each coil's configuration, on its extracted netlist. The IIP3 row is judged on the behavioural model, fitted at each corner on the extracted core and coils; the model holds neither the gain-step blocks' load on the tank nor the low state, and before the blocks were added its S21 error was at most 0.043 dB. The least K from 0.1 to 10 GHz now falls near 1.7 GHz at every corner and the greatest |delta| near 10 GHz. From 10 to 20 GHz the least K with the drawn coils is 3.42 (ss_hot, 11.3 GHz), a reported figure with no row; before the gain-step blocks it was 1.82 (ss_cold, 14.3 GHz). The extracted gate node is smaller than the schematic's, because the extracted devices carry pre_layout=0, so part of the gain comes from the extraction. The rf_schematic bench gives the schematic core with the same coils for comparison, and the gate bench (`signoff sim signoff/lna.toml gate --corner tt`, with `--schematic` for the schematic) gives the gate node's capacitance.
 
 | corner | S21 extracted | S21 schematic | S11 extracted | S11 schematic | S22 extracted |
 |---|---|---|---|---|---|
-| tt | 19.37 dB | 17.95 dB | -12.03 dB | -9.24 dB | -19.6 dB |
-| ss_hot | 18.06 dB | 16.64 dB | -11.01 dB | -9.09 dB | -13.4 dB |
-| ss_cold | 19.76 dB | 18.25 dB | -12.91 dB | -8.51 dB | -13.2 dB |
-| ff_cold | 20.11 dB | 18.68 dB | -12.26 dB | -9.27 dB | -25.9 dB |
+| tt | 19.35 dB | 17.93 dB | -12.04 dB | -9.24 dB | -19.7 dB |
+| ss_hot | 18.07 dB | 16.64 dB | -10.90 dB | -9.04 dB | -14.3 dB |
+| ss_cold | 19.75 dB | 18.24 dB | -12.76 dB | -8.47 dB | -13.9 dB |
+| ff_cold | 20.11 dB | 18.70 dB | -12.50 dB | -9.35 dB | -31.6 dB |
 
-The same CI run gives these operating figures. The enable time is from EN at half supply until the supply current stays within 1% of its final value, and the function bench's run time is that of the extracted core with four corners run side by side on 8 cores.
+The same CI run gives these operating figures. The enable time is from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. Each bench's run time is read from its run folder, from the first file written to the last, with the benches of all corners run side by side on 8 cores.
 
-| corner | M1 current | M1 Vds | enable time | function bench run time |
-|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 181 ns | 153 s |
-| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 211 ns | 140 s |
-| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 221 ns | 150 s |
-| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 152 ns | 168 s |
+| corner | M1 current | M1 Vds | enable time | function | gain_step | threshold | rf_low |
+|---|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 186 ns | 426 s | 455 s | 230 s | 29 s |
+| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 215 ns | 418 s | 438 s | 234 s | 22 s |
+| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 470 s | 475 s | 218 s | 44 s |
+| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 469 s | 491 s | 227 s | 30 s |
 
-The function bench's run time is read from its run folder, from the deck's writing to the post script's log. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges, and every binding row is met there on the extracted core with the drawn coils.
+The threshold bench's 16 mismatch samples took 212 to 278 s each. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges; that record was made before the gain-step blocks were added and has not been run again.
 
 ## Ports
 
@@ -72,7 +103,13 @@ The function bench's run time is read from its run folder, from the deck's writi
 | RFOUT | out | divider tap, 50 ohm, DC to VSS through Rbleed |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IBIAS | in | 100 uA sourced from VDD into Mref |
-| EN | in | CMOS level, high enables, low shunts Mref's gate to VSS |
+| EN | in | CMOS level, high enables, low shunts Mref's gate to VSS, powers the detectors and comparators down and resets the controller to high gain |
+| CLK | in | 16.368 MHz reference, CMOS level; the comparators decide on its falling edge and the controller acts on its rising edge |
+| MODE[1:0] | in | 00 and 11 automatic, 01 high gain held, 10 low gain held |
+| DWELL[1:0] | in | release dwell of 2^(10 + 2 DWELL) clock periods, 62.6 us to 4 ms |
+| GAIN_LOW | out | high while the gain is stepped down; it drives the switch through the driver |
+
+OVER and UNDER run from the comparators in `ip/lna.spice` to the controller. The controller synchronises EN's release, MODE and DWELL to CLK in two stages, holds its state for five edges after the reset lifts while the detectors' bias settles, and so first acts at the eighth rising edge after EN. In automatic mode two consecutive OVER samples step the gain down, and UNDER held for the whole dwell steps it back up; any clock without UNDER restarts the dwell.
 
 ## Using the project
 
@@ -92,8 +129,13 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 wit
 | `make noise-table` | prints each device group's share of the output noise at tt from the rf run, with `doc/noise_table.py` |
 | `make plots` | draws the rf plots `doc/rf_*.png` from the same runs with `doc/plots.py` |
 | `make two-tone` | draws the core and runs the two_tone bench on it at tt, outside CI (about 10 minutes on one core) |
+| `make rtl` | compiles `rtl/gain_control.sv` with Icarus into `build/rtl/gain_control.vvp`, which the transistor benches load through d_cosim |
+| `make synth` | synthesises the controller with Yosys (`read_slang`) to the kit's standard cells (`rtl/synth.tcl`) and fails on a latch, an unmapped cell or an x or z constant in the netlist |
+| `make logic-netlist` | runs the controller's testbench and reset test on the synthesised netlist with the kit's cell models |
+| `make compression` | input 1 dB compression point in both gain states and the peak device voltages against the kit's ratings at tt, outside CI (about 25 minutes, two runs at a time) |
+| `make clock-harmonic` | the clock's harmonic at 1571.33 MHz at RFOUT from a transient with no tone at tt, outside CI |
 
-`.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib, pytest and the klayout package that the strap script reads the GDS with), calls `make test` and `make layout`, then runs `signoff run` on each configuration in `signoff/` and prints the open items.
+`.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib, pytest and the klayout package that the strap script reads the GDS with), calls `make test` and `make layout`, builds and synthesises the controller (`make rtl`, `make synth`, `make logic-netlist`), then runs `signoff run` on each configuration in `signoff/` and prints the open items.
 
 `make s2p` keeps each corner's rf run in `build/rf/CORNER/` with its log beside it, and runs a corner again only when the deck, the post script, the netlists, the configuration or the GDS change, or when its last run exited non-zero. Each Touchstone file holds the 0.1 to 10 GHz sweep, with the band sweep in place of the wide points inside 1.565 to 1.585 GHz, as real and imaginary parts at 50 ohm. Port 1 is the board input ahead of Lg and port 2 is RFOUT. The target reads every file back and fails if its S21 at 1.575 GHz differs from the bench's `s21_db` by more than 0.01 dB, or if a run exited non-zero.
 
@@ -101,9 +143,9 @@ The rf deck ends with two sweeps that only the plots read: S-parameters from 1.0
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches and two circuit faults. That configuration lists the leaf cells lna_core, ld_coil and ls_coil with their layouts, so every row is judged with the core and both coils drawn and extracted. The swapped-divider fault must fail the s21 row. The lumped-Ld fault puts the lumped Q 5 Ld back into the amplifier in place of the drawn ld_coil and must fail the model_s21 row, because the model takes Ld from the drawn coil's netlist. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. `signoff/ld_coil.toml` and `signoff/ls_coil.toml` check each coil cell (DRC, LVS, its extracted netlist, and its Q and inductance at 1.575 GHz from the coil bench at four corners), and the first carries the ld_turns fault, which draws Ld with three turns and must fail LVS. The faults that touch a drawing patch its layout script and rebuild the GDS, because every row simulates the extracted netlists.
+The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches, the rows of the project's own for the gain-step mode, three circuit faults and one logic fault. That configuration lists the leaf cells lna_core, ld_coil and ls_coil with their layouts, so every row is judged with the core and both coils drawn and extracted. The swapped-divider fault must fail the s21 row; since Cd was retuned for the gain-step blocks it no longer does (S21 14.46 to 16.26 dB), and it stands in `signoff/pending` as a listed miss. The swapped-taps fault exchanges the two detector taps and must fail the hysteresis row, which it turns negative. The dwell fault (`tests/faults/dwell_not_restarted.patch`) keeps the release dwell's count across a clock without UNDER and must fail the controller_failures row. The lumped-Ld fault puts the lumped Q 5 Ld back into the amplifier in place of the drawn ld_coil and must fail the model_s21 row, because the model takes Ld from the drawn coil's netlist. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. `signoff/ld_coil.toml` and `signoff/ls_coil.toml` check each coil cell (DRC, LVS, its extracted netlist, and its Q and inductance at 1.575 GHz from the coil bench at four corners), and the first carries the ld_turns fault, which draws Ld with three turns and must fail LVS. The faults that touch a drawing patch its layout script and rebuild the GDS, because every row simulates the extracted netlists.
 
-A row that is not met or not built stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN while any such row fails. The locked Q row of ls_coil carries the reason that signoff asks of a bench without a supply (Ls runs from M1's source to VSS), so the coil bench judges it directly.
+A row that is not met or not built, or a fault that is not caught, stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN while any such item fails. The locked Q row of ls_coil carries the reason that signoff asks of a bench without a supply (Ls runs from M1's source to VSS), so the coil bench judges it directly.
 
 | bench | kind | figures |
 |---|---|---|
@@ -116,6 +158,13 @@ A row that is not met or not built stands in `signoff/pending` with its reason, 
 | function | deck `benches/function.sp`, post `benches/function_post.py` | idle current with EN low, enable time, gain of a -40 dBm tone over two 63-cycle windows, power |
 | model | command `benches/model.py`, cells lna_core, ld_coil and ls_coil | the model's fitted parameters with each coil's pi, its S21 against the extracted transistors' (`s21_error_db`) and its IIP3 from a two-tone transient (`iip3_dbm`) |
 | two_tone | deck `benches/two_tone.sp`, post `benches/two_tone_post.py` | IIP3 and the fitted slopes from tones at 1.575 and 1.585 GHz, on transistors at tt, outside CI (no row) |
+| rf_low | deck `benches/rf_low.sp`, post `benches/rf_low_post.py` | both gain states with the switch gate set from a DC source through the driver: the step, the tank's step less the RFOUT step, and the low state's S11, S12, K, abs(delta) and NF |
+| function (gain-step part) | the same deck | the controller acting through d_cosim, CLK at 16.368 MHz through 50 ohm; GAIN_LOW and the OVER samples from the controller's first acting edge with the -40 dBm tone |
+| gain_step | command `benches/gain_step.py`, cells lna_core, ld_coil and ls_coil | a -20 dBm tone with the controller acting: the time from the tone's start to the switch gate's fall, and the gain after the step less the low state's S21 from an AC run in the same bench |
+| threshold | command `benches/threshold.py`, cells lna_core, ld_coil and ls_coil | the detectors and comparators driven from a source with the tank's impedance, a staircase and a ramp up and down; attack and release levels at the tank, referred to the input with the amplifier's own AC transfer in each state, and the hysteresis |
+| controller, reset | command `benches/logic.py controller` or `reset`, no corners | the controller's self-checking testbench around a behavioural tank, detectors and comparators, and the reset test (no unknown output after EN low and high), in Icarus |
+| compression | command `benches/compression.py`, outside CI (no row) | input 1 dB compression point in both states and the peak device voltages of M1, M2 and the switch against the kit's ratings |
+| clock_harmonic | deck `benches/clock_harmonic.sp`, post `benches/clock_harmonic_post.py`, outside CI (no row) | the clock's harmonic at 96 x 16.368 MHz at RFOUT with no tone |
 
 NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise of `.noise`, with a noiseless source and load, so it follows its definition at every corner.
 
@@ -164,8 +213,9 @@ The core covers 84,960 um^2 (`lna_core.area_um2`, reported only). Its extracted 
 
 | path | contents |
 |---|---|
-| `ip/` | one SPICE subcircuit per block: input stage, bias, output match, decoupling, the core, the two coil cells, the inductor2 model, the lumped coil, the amplifier with the drawn coils and the amplifier with the lumped coils |
-| `benches/` | ngspice decks, the board and package model, post scripts, the model bench with its deck templates in `benches/model/`, the Touchstone script |
+| `ip/` | one SPICE subcircuit per block: input stage, bias, output match, decoupling, the core, the two coil cells, the inductor2 model, the lumped coil, the gain switch, its driver, the detector, the comparator, the amplifier with the drawn coils and the amplifier with the lumped coils |
+| `rtl/` | the gain-step controller in SystemVerilog and its synthesis script |
+| `benches/` | ngspice decks, the board and package model, post scripts, the model bench with its deck templates in `benches/model/`, the gain_step and threshold benches with theirs in `benches/gain_step/` and `benches/threshold/`, the controller's testbenches in `benches/logic/` with their runner `benches/logic.py`, the controller's d_cosim subcircuit, the Touchstone script |
 | `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements, two-tone intercept, the model's fit, Touchstone files |
 | `model/` | the Verilog-A behavioural model |
 | `layout/` | the layout scripts of the core and the coils, the coil netlist script, the strap resistance and rule measure scripts, and the die placement script that draws the picture |

@@ -1,6 +1,6 @@
 # Datasheet of the kabel GPS L1 low-noise amplifier
 
-kabel is a low-noise amplifier for the GPS L1 band at 1.575 GHz, for the receiver of an automotive navigation chip in IHP SG13G2. It runs from 1.08 to 1.32 V over -40 to 125 C, between a 50 ohm antenna path and a 50 ohm load. At typical conditions it gives 19.4 dB of gain with a noise figure of 0.91 dB and draws 6.97 mW, bias included. Every figure in this datasheet comes from simulation in ngspice 45 with the kit's models, and each one says whether it comes from the fitted model, the schematic or the netlist extracted from the drawn core.
+kabel is a low-noise amplifier for the GPS L1 band at 1.575 GHz, for the receiver of an automotive navigation chip in IHP SG13G2. It runs from 1.08 to 1.32 V over -40 to 125 C, between a 50 ohm antenna path and a 50 ohm load. At typical conditions it gives 19.4 dB of gain with a noise figure of 0.91 dB and draws 7.00 mW, bias included. For strong signals it steps its gain down by about 12 dB on its own (Gain-step mode). Every figure in this datasheet comes from simulation in ngspice 45 with the kit's models, and each one says whether it comes from the fitted model, the schematic or the netlist extracted from the drawn core.
 
 The amplifier is an inductively degenerated cascode. The input device M1 is split into 120 narrow fingers to hold its gate resistance down, and each finger is stacked on one diffusion with one finger of the equal-size cascode M2. An off-chip Lg and an on-chip cap_cmim (Cin) bring the antenna to M1's gate, and the source coil Ls sets the real part of the input impedance. M2 drives a tank of Ld and Cd, and a capacitive divider (C1, C2) matches the 50 ohm load to it. A 1:60 current mirror copies the 100 uA that you supply at IBIAS into M1 through a 10 kohm rppd resistor, and EN gates the mirror.
 
@@ -37,7 +37,7 @@ The kit's RF model (rfmode=1) gives each finger of W = 2.5 um and L = 0.13 um a 
 
 ### Tank and divider
 
-Ld (6.0 nH, drawn) has a series Q of 6.3 to 9.0 over the corners, so its parallel loss resistance moves from about 370 to 540 ohm. Rtank (1.06 kohm of rppd from TANK to VDD) sets the tank's loss in parallel with it, so the gain depends less on the coil's Q, S12 keeps its margin where the Q is highest, and K stays above 1 out to 20 GHz. The tank sits at VDD through Ld, so Rtank carries no DC. Cd (0.49 pF), the divider and M2's drain capacitance tune the tank to the band. C1 (1.54 pF) from TANK to RFOUT and C2 (0.49 pF) with the 150 fF pad from RFOUT to VSS transform the 50 ohm load up to about 190 ohm at the tank, near the tank's own loss with Ld, Rtank and the cascode's output, so RFOUT is matched as well. Rbleed (10 kohm) holds RFOUT at VSS for DC. The cascode's gate sits on 14.7 pF (Ccg) fed from VDD through 2 kohm, so M2 is a clean common-gate stage, and S12 stays below -32 dB.
+Ld (6.0 nH, drawn) has a series Q of 6.3 to 9.0 over the corners, so its parallel loss resistance moves from about 370 to 540 ohm. Rtank (1.06 kohm of rppd from TANK to VDD) sets the tank's loss in parallel with it, so the gain depends less on the coil's Q, S12 keeps its margin where the Q is highest, and K stays above 1 out to 20 GHz. The tank sits at VDD through Ld, so Rtank carries no DC. Cd (0.23 pF), the divider, M2's drain capacitance, the off gain switch (175 fF) and the detector taps (about 60 fF) tune the tank to the band. C1 (1.54 pF) from TANK to RFOUT and C2 (0.49 pF) with the 150 fF pad from RFOUT to VSS transform the 50 ohm load up to about 190 ohm at the tank, near the tank's own loss with Ld, Rtank and the cascode's output, so RFOUT is matched as well. Rbleed (10 kohm) holds RFOUT at VSS for DC. The cascode's gate sits on 14.7 pF (Ccg) fed from VDD through 2 kohm, so M2 is a clean common-gate stage, and S12 stays below -32 dB.
 
 ### Bias and enable
 
@@ -59,7 +59,7 @@ Ld's signal current returns through VDD, so VDD must look almost like ground at 
 | Cbias | cap_cmim 36.5 x 36.5 um, 2.0 pF | reference decoupling |
 | enable inverter | PMOS W 1 um, NMOS W 0.5 um, L 0.13 um | drives Moff |
 | Moff | W 2 um in 2 fingers, L 0.13 um | disable shunt on IBIAS |
-| Cd | cap_cmim 18 x 18 um, 0.49 pF | tank capacitance |
+| Cd | cap_cmim 12.4 x 12.4 um, 0.23 pF | tank capacitance, with the off switch and the detector taps |
 | C1 | cap_cmim 32 x 32 um, 1.54 pF | divider, TANK to RFOUT |
 | C2 | cap_cmim 18 x 18 um, 0.49 pF | divider, RFOUT to VSS |
 | Rtank | rppd 3 x 12 um, 1.06 kohm | tank loss, TANK to VDD |
@@ -91,28 +91,30 @@ The benches place a 150 fF pad and ESD load on the die side of RFIN and at RFOUT
 
 ## Results
 
-Each row of the specification is held at every sign-off corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, slow passives), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_cold (ff, 1.32 V, -40 C, fast passives). The table gives the worst figure over the four corners, or over 16 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-24 (`signoff run signoff/lna.toml`), except the two schematic stability rows, which come from the schematic core with its estimated wire loads and the coils' substrate branches in the same run. The extracted rows simulate the netlist extracted from the drawn core (capacitance only) with the drawn coils' netlists attached. The lumped column is the rf_lumped bench of the same run, with the specification's lumped Q 5 Ls and Ld in place of the drawn coils.
+Each row of the specification is held at every sign-off corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, slow passives), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_cold (ff, 1.32 V, -40 C, fast passives). The table gives the worst figure over the four corners, or over 16 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-24 (`signoff run signoff/lna.toml`), the third run after the gain-step blocks were added, except the two schematic stability rows, which come from the schematic core with its estimated wire loads and the coils' substrate branches in the same run. The extracted rows simulate the netlist extracted from the drawn core (capacitance only) with the drawn coils' netlists attached. The lumped column is the rf_lumped bench of the same run, with the specification's lumped Q 5 Ls and Ld in place of the drawn coils.
 
 | row | limit | worst, drawn coils | corner | worst, lumped coils | source |
 |---|---|---|---|---|---|
-| NF at 1.575 GHz | at most 3.5 dB | 1.22 dB | ss_hot | 1.25 dB | extracted, .noise |
-| S21 at 1.575 GHz | at least 13 dB | 18.06 dB | ss_hot | 17.39 dB | extracted |
-| S11, 1.565 to 1.585 GHz | at most -8 dB | -11.01 dB | ss_hot | -10.40 dB | extracted |
-| S12 at 1.575 GHz | at most -30 dB | -32.78 dB | ss_hot | -33.08 dB | extracted |
-| K, 0.1 to 10 GHz | above 1 | 2.14 | ss_hot | 1.95 | extracted |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.993 | ss_hot | 0.993 | extracted |
-| K, 0.1 to 10 GHz | above 1 | 3.42 | tt | | schematic |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.991 | ss_hot | | schematic |
-| power at tt, bias included | at most 13 mW | 6.97 mW | tt | | extracted, transient |
-| IIP3, tones at 1.575 and 1.585 GHz | at least -12 dBm | +1.58 dBm | ff_cold | | model |
-| model S21 against the transistors | within 1 dB | 0.043 dB | ff_cold | | model and extracted |
-| gain of a -40 dBm tone after enable, tt | at least 13 dB | 19.35 dB | tt | | extracted, transient |
-| gain of a -40 dBm tone after enable | at least 13 dB | 18.04 dB | ss_hot | | extracted, transient |
+| NF at 1.575 GHz | at most 3.5 dB | 1.23 dB | ss_hot | 1.25 dB | extracted, .noise |
+| S21 at 1.575 GHz | at least 13 dB | 18.07 dB | ss_hot | 17.42 dB | extracted |
+| S11, 1.565 to 1.585 GHz | at most -8 dB | -10.90 dB | ss_hot | -10.30 dB | extracted |
+| S12 at 1.575 GHz | at most -30 dB | -32.76 dB | ss_hot | -33.06 dB | extracted |
+| K, 0.1 to 10 GHz | above 1 | 2.37 | tt | 2.58 | extracted |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.987 | ss_hot | 0.986 | extracted |
+| K, 0.1 to 10 GHz | above 1 | 3.51 | tt | | schematic |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.985 | ss_hot | | schematic |
+| power at tt, bias included | at most 13 mW | 7.00 mW | tt | | extracted, transient |
+| IIP3, tones at 1.575 and 1.585 GHz | at least -12 dBm | +1.31 dBm | ff_cold | | model |
+| model S21 against the transistors | within 1 dB | 0.309 dB | ff_cold | | model and extracted |
+| gain of a -40 dBm tone after enable, tt | at least 13 dB | 19.06 dB | tt | | extracted, transient |
+| gain of a -40 dBm tone after enable | at least 13 dB | 17.77 dB | ss_hot | | extracted, transient |
 | supply current with EN low | at most 0.2 mA | 0.100 mA | ss_hot | | extracted, transient |
-| NF over 16 mismatch samples | at most 3.5 dB | 0.92 dB | tt | | extracted |
-| S21 over 16 mismatch samples | at least 13 dB | 19.17 dB | tt | | extracted |
+| NF over 16 mismatch samples | at most 3.5 dB | 0.93 dB | tt | | extracted |
+| S21 over 16 mismatch samples | at least 13 dB | 19.16 dB | tt | | extracted |
 | NF, stretch | at most 2.5 dB | 0.91 dB | tt | | extracted |
-| S21, stretch | at least 18 dB | 19.37 dB | tt | | extracted |
+| S21, stretch | at least 18 dB | 19.35 dB | tt | | extracted |
+
+The gain-step mode's rows are under Gain-step mode, below. The transient gain of the -40 dBm tone reads about 0.3 dB under the AC S21 at ngspice's default time-step control (Design failures, "Transient benches slowed by the controller").
 
 NF comes from ngspice's `.noise` analysis. It is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise, with a noiseless 50 ohm source and load, so it holds to its definition at every temperature.
 
@@ -124,14 +126,14 @@ NF comes from ngspice's `.noise` analysis. It is computed as F = 1 + v_n,in^2 / 
 
 ![S22 at the four corners](rf_s22.png)
 
-The gain peaks close to the band at every corner, a little below it when cold. S11 is worst at the lower band edge. S22, for which the specification sets no row, is -19.6 dB at tt and at most -13.2 dB (ss_cold) over the corners, because the divider matches RFOUT to the tank with Rtank in it.
+The gain peaks close to the band at every corner, a little below it when cold. S11 is worst at the lower band edge. S22, for which the specification sets no row, is -19.7 dB at tt and at most -13.9 dB (ss_cold) over the corners, because the divider matches RFOUT to the tank with Rtank in it.
 
 | corner | S21 extracted | S21 schematic | S11 extracted | S11 schematic |
 |---|---|---|---|---|
-| tt | 19.37 dB | 17.95 dB | -12.03 dB | -9.24 dB |
-| ss_hot | 18.06 dB | 16.64 dB | -11.01 dB | -9.09 dB |
-| ss_cold | 19.76 dB | 18.25 dB | -12.91 dB | -8.51 dB |
-| ff_cold | 20.11 dB | 18.68 dB | -12.26 dB | -9.27 dB |
+| tt | 19.35 dB | 17.93 dB | -12.04 dB | -9.24 dB |
+| ss_hot | 18.07 dB | 16.64 dB | -10.90 dB | -9.04 dB |
+| ss_cold | 19.75 dB | 18.24 dB | -12.76 dB | -8.47 dB |
+| ff_cold | 20.11 dB | 18.70 dB | -12.50 dB | -9.35 dB |
 
 The extracted core gives more gain than the schematic with the same coils because the extracted devices carry pre_layout=0, which leaves M1's gate node at 540 fF against 659 fF on the schematic (gate bench at tt).
 
@@ -164,9 +166,9 @@ Lg's loss leads, because it sits in series with the source ahead of the input lo
 
 ![abs(delta) at the four corners](rf_delta.png)
 
-K and |delta| reach their worst at 10 GHz at every corner, where both ports are almost lossless. The least K from 0.1 to 10 GHz is 2.14 (ss_hot), and |delta| is at most 0.993 (ss_hot), a margin of 0.007 below 1. The least K there is set by the 35 fF that the drawn wiring places between SRC and TANK, which closes a loop through Ls, so Ls was held at 0.6 nH.
+|delta| reaches its worst at 10 GHz at every corner, where both ports are almost lossless, and K its least near 1.7 GHz. The least K from 0.1 to 10 GHz is 2.37 (tt), and |delta| is at most 0.987 (ss_hot), a margin of 0.013 below 1. Before the gain-step blocks were added to the tank, K's least also fell at 10 GHz (2.14 at ss_hot). The least K there is set by the 35 fF that the drawn wiring places between SRC and TANK, which closes a loop through Ls, so Ls was held at 0.6 nH.
 
-The rf bench also sweeps 10 to 20 GHz and prints the least K there, which holds no row. With the drawn coils and Rtank it is 1.86 at 14.3 GHz at tt, 1.88 at 13.2 GHz at ss_hot, 1.82 at 14.3 GHz at ss_cold and 1.90 at 15.4 GHz at ff_cold (`make plots`, 2026-12-24). |delta| is not printed past 10 GHz. Before the coils were drawn, the core without Rtank and with the lumped Q 5 coils read a least K of 1.02 near 15 GHz at tt and 0.90 near 16 GHz at ff_cold (rf_lumped bench at each corner), so Rtank damps the tank well past the band as well.
+The rf bench also sweeps 10 to 20 GHz and prints the least K there, which holds no row. With the drawn coils, Rtank and the gain-step blocks it is 3.45 at 11.0 GHz at tt, 3.42 at 11.3 GHz at ss_hot, 3.52 at 11.7 GHz at ss_cold and 3.49 at 10.9 GHz at ff_cold (the CI run named above). Before the gain-step blocks it was 1.82 to 1.90 near 14 GHz. |delta| is not printed past 10 GHz. Before the coils were drawn, the core without Rtank and with the lumped Q 5 coils read a least K of 1.02 near 15 GHz at tt and 0.90 near 16 GHz at ff_cold (rf_lumped bench at each corner), so Rtank damps the tank well past the band as well.
 
 ### Linearity
 
@@ -174,10 +176,10 @@ IIP3 comes from the fitted model (Behavioural model, below): two tones of equal 
 
 | corner | IIP3 | fundamental slope | IM3 slope | M1 current | gm | g2 | g3 |
 |---|---|---|---|---|---|---|---|
-| tt | +1.88 dBm | 1.003 | 2.984 | 5.68 mA | 56.9 mS | 194 mA/V^2 | 155 mA/V^3 |
-| ss_hot | +5.02 dBm | 0.999 | 2.991 | 5.23 mA | 47.2 mS | 139 mA/V^2 | 44 mA/V^3 |
-| ss_cold | +3.17 dBm | 1.001 | 2.992 | 4.97 mA | 56.5 mS | 204 mA/V^2 | 103 mA/V^3 |
-| ff_cold | +1.58 dBm | 1.003 | 2.982 | 6.17 mA | 64.8 mS | 232 mA/V^2 | 212 mA/V^3 |
+| tt | +1.70 dBm | 1.003 | 2.988 | 5.68 mA | 56.9 mS | 194 mA/V^2 | 155 mA/V^3 |
+| ss_hot | +5.02 dBm | 0.999 | 3.000 | 5.23 mA | 47.2 mS | 139 mA/V^2 | 44 mA/V^3 |
+| ss_cold | +3.09 dBm | 1.001 | 2.994 | 4.97 mA | 56.5 mS | 204 mA/V^2 | 103 mA/V^3 |
+| ff_cold | +1.31 dBm | 1.004 | 2.984 | 6.17 mA | 64.8 mS | 232 mA/V^2 | 212 mA/V^3 |
 
 The table is from the model bench of the CI run named under Results, with M1's current and the Taylor coefficients of the fit. M1 sits on the rising side of its third-order term, below the point near 10 mA where g3 changes sign, so the hot corner, with the smallest g3, has the highest intercept. The transistor two-tone run beside the model is given under Behavioural model.
 
@@ -185,24 +187,88 @@ The table is from the model bench of the CI run named under Results, with M1's c
 
 | corner | M1 current | M1 Vds | enable time | supply current with EN low | supply power |
 |---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 181 ns | 0.100 mA | 6.97 mW |
-| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 211 ns | 0.100 mA | 5.79 mW |
-| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 221 ns | 0.100 mA | 5.50 mW |
-| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 152 ns | 0.100 mA | 8.31 mW |
+| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 186 ns | 0.100 mA | 7.00 mW |
+| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 215 ns | 0.100 mA | 5.81 mW |
+| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 0.100 mA | 5.52 mW |
+| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 0.099 mA | 8.35 mW |
 
-The enable time runs from EN at half supply until the supply current stays within 1% of its final value. With EN low the supply carries only the 100 uA of IBIAS, which Moff shunts to VSS. The power at tt is 6.97 mW, IBIAS included, and the specification sets its limit at tt alone. The drawn Ls has 0.44 ohm of DC resistance against the lumped coil's 1.2 ohm, so M1 carries about 5% more current than with the lumped coils.
+The enable time runs from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. With EN low the supply carries only the 100 uA of IBIAS, which Moff shunts to VSS. The power at tt is 7.00 mW, IBIAS and the gain-step blocks included, and the specification sets its limit at tt alone. The drawn Ls has 0.44 ohm of DC resistance against the lumped coil's 1.2 ohm, so M1 carries about 5% more current than with the lumped coils.
 
 ### Crossings
 
-The specification's ranges also allow corners that cross process, supply, temperature and passives in other ways. Five of them (fast and hot at 1.08 V, slow transistors with fast passives cold and hot, fast transistors with slow passives cold and hot) were run outside CI with the rf, function and model benches (`make -j2 crossings`, 2026-12-24), and every binding row is met there on the extracted core with the drawn coils. The least margins are S11 at -9.57 dB (ss_bcs_hot) and S12 at -32.25 dB (ff_wcs_hot), S12 at ff_hot_1v08 reads -32.31 dB, and the least IIP3 is +1.61 dBm (ff_wcs_cold). Crossings of the supply and temperature ranges gives the runs and every figure.
+The specification's ranges also allow corners that cross process, supply, temperature and passives in other ways. Five of them (fast and hot at 1.08 V, slow transistors with fast passives cold and hot, fast transistors with slow passives cold and hot) were run outside CI with the rf, function and model benches (`make -j2 crossings`, 2026-12-24, before the gain-step blocks were added and not run again since), and every binding row was met there on the extracted core with the drawn coils. The least margins are S11 at -9.57 dB (ss_bcs_hot) and S12 at -32.25 dB (ff_wcs_hot), S12 at ff_hot_1v08 reads -32.31 dB, and the least IIP3 is +1.61 dBm (ff_wcs_cold). Crossings of the supply and temperature ranges gives the runs and every figure.
 
 ### Mismatch
 
-The mismatch rows run 16 samples with fixed seeds at tt on the extracted core with the drawn coils. NF lies between 0.891 and 0.924 dB and S21 between 19.17 and 19.78 dB over the samples, against 0.911 and 19.37 dB without mismatch (the CI run named under Results). The mirror is common-centroid, and M1 and Mref share one finger geometry, so the current and the gain move little.
+The mismatch rows run 16 samples with fixed seeds at tt on the extracted core with the drawn coils. NF lies between 0.893 and 0.926 dB and S21 between 19.16 and 19.76 dB over the samples, against 0.913 and 19.35 dB without mismatch (the CI run named under Results). The mirror is common-centroid, and M1 and Mref share one finger geometry, so the current and the gain move little.
+
+## Gain-step mode
+
+For strong signals the amplifier steps its gain down by about 12 dB, which keeps the following mixer out of compression and cuts the tank's own swing by the same amount. A shunt on the tank makes the step, so the tank and RFOUT fall together, and the input match and M1 are untouched. Two identical square-law detectors watch the tank through capacitive taps 16.2 dB apart, a replica without a tap sets the reference, two clocked comparators give OVER and UNDER, and a synchronous controller decides the state. The gain-step blocks are transistor subcircuits beside the drawn core on the schematic; they are not drawn yet, so the benches run them as schematic devices around the extracted core and the drawn coils.
+
+```
+ TANK --+-- gain_switch: 4.4 pF MIM (200 ohm rppd across) -- 6.5 ohm rppd -- PMOS 300 um -- VDD
+        |                                                     gate <-- driver (3 inverters) <-- GAIN_LOW
+        +-- attack tap (0.128) -- detector --> ATTACK --> comparator --> OVER  --+
+        +-- release tap (0.82) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
+                                  replica ---> REF (both comparators)            CLK, EN, MODE[1:0], DWELL[1:0]
+```
+
+### Shunt
+
+The shunt is a 4.4 pF cap_cmim (23 ohm at 1.575 GHz) in series with 6.5 ohm of rppd and a 300 um PMOS switch to VDD, where the tank sits for DC. With the resistance below the capacitor's reactance, the shunt's conductance R/(R^2 + X^2) rises with both R and C, so at the slow corners, where rppd and the MIM run high and the tank's own resistance is lowest, it shunts more. A plain rppd and PMOS shunt spread the step over 2.4 dB across the corners; this one spreads it over about 0.7 dB. A 200 ohm rppd across the MIM ties the switch's drain to the tank's DC level, so the off switch, which conducts on strong positive peaks, can't pump it below ground. The off switch adds 175 fF and about 15.5 kohm at the tank, and Cd was retuned for it and the taps (Tank and divider). A driver of three tapered inverters takes GAIN_LOW to the switch's gate; its 64 um pull-up holds the off switch's gate at VDD against the tank's swing through Cgd.
+
+### Detectors and comparators
+
+Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.128 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.82) over the cap corners. The hysteresis is the tap ratio less the tank's step, about 16.2 - 12.1 = 4.1 dB; the threshold bench reads 4.39 dB at tt. The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
+
+Each comparator is a PMOS preamp (gain near 12) ahead of a StrongARM latch turned over for the low input level, with a NOR latch that holds the decision. It decides on CLK's falling edge, so the decision is settled at the rising edge, half a period later, where the controller samples it. About 8 mV of the latch's kickback still reaches each comparator input at a clock edge and decays within 30 ns; it reads as an offset of about 0.1 dB (Design failures, "Comparator kickback").
+
+### Controller
+
+`rtl/gain_control.sv` runs on CLK (16.368 MHz). EN low resets it asynchronously to high gain, and its release is synchronised to CLK in two stages, as are MODE and DWELL. After the reset lifts, the controller holds its state for five edges while the detectors' bias settles, so it first acts at the eighth rising edge after EN (about 490 ns). In automatic mode (MODE 00 or 11), OVER at two consecutive edges steps the gain down. In the low state, UNDER held for 2^(10 + 2 DWELL) clock periods (62.6 us to 4 ms) steps it back up, and any clock without UNDER restarts the dwell. MODE 01 holds the high state and 10 the low state. Yosys synthesises it with `read_slang` to 102 of the kit's standard cells (`make synth`), and its testbench and reset test pass on the RTL and on the synthesised netlist (`make logic-netlist`). The OpenROAD flow has not been run on it.
+
+### Figures at tt
+
+The rows of the gain-step mode are held at every sign-off corner and the threshold rows also over 16 mismatch samples; the worst figures stand under Results. At tt (`signoff sim signoff/lna.toml BENCH --corner tt`, 2026-12-24, on the extracted core with the drawn coils):
+
+| figure | value | row limit | bench |
+|---|---|---|---|
+| gain step, S21 high less S21 low | 12.13 dB | 11 to 13 dB | rf_low |
+| tank step less RFOUT step | 0.00 dB | within 1 dB | rf_low |
+| S21, low gain | 7.22 dB | | rf_low |
+| S11, low gain, 1.565 to 1.585 GHz | -11.14 dB | at most -8 dB | rf_low |
+| S12, low gain | -45.4 dB | at most -30 dB | rf_low |
+| K and abs(delta), low gain, 0.1 to 10 GHz | 3.39, 0.983 | above 1, below 1 | rf_low |
+| NF, low gain | 1.13 dB | at most 3.5 dB | rf_low |
+| GAIN_LOW and OVER samples, -40 dBm tone | 0 and 0 | 0 | function |
+| step time, -20 dBm tone to the switch gate at half supply | 156 ns | at most 500 ns | gain_step |
+| gain after the step less the low state's S21 | -0.03 dB | within 1 dB | gain_step |
+| attack level at the input | -28.64 dBm | -34 to -24 dBm | threshold |
+| release level at the input | -33.03 dBm | | threshold |
+| hysteresis | 4.39 dB | 3 to 6 dB | threshold |
+| attack and hysteresis over 16 mismatch samples | -30.4 to -27.5 dBm, 3.26 to 5.64 dB | as above | threshold |
+
+The function bench ran 806 s, gain_step 1054 s, threshold 244 s and its 16 samples 896 s, with four to six runs side by side on 8 cores. The threshold bench reads the attack and release at the tank from a staircase and a slow ramp on the detectors and comparators alone, driven from a source with the tank's impedance, and refers them to the input with the amplifier's own AC transfer in each state from the same bench.
+
+### Compression and device voltages
+
+`make compression` (tt, extracted core with the drawn coils, 2026-12-24, 1674 s with two runs at a time) drives one tone through 50 ohm and the board and reads the gain over the last 16 cycles of a 30 ns run at each level.
+
+| state | small-signal gain | input 1 dB compression | M2 drain-bulk peak at -20 dBm | at -10 dBm |
+|---|---|---|---|---|
+| high | 19.17 dB | -18.08 dBm | 1.669 V | 2.054 V |
+| low | 7.04 dB | -5.07 dBm | 1.304 V | 1.557 V |
+
+The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). M2's drain to bulk, the tank's peak against ground, is the highest pair, and it passes 1.6 V in the high state from about -22 dBm (1.482 V at -25 dBm). M1's pairs stay below 0.95 V and the switch's below 1.43 V at -10 dBm in either state. The off switch conducts once the tank's peak passes about 0.3 V above VDD: it carries 0.03 mA peak at -25 dBm, 1.2 mA at -20 dBm and 7.9 mA at -10 dBm, and it clips the tank's positive peaks. So it does more than soften the peak: the high state's compression point is 3 dB below the -15.0 dBm that the lumped-coil amplifier without the switch read (Design failures, "Off switch clipping the tank in the high state"). In automatic mode the gain steps down at the attack level, near -28.6 dBm, before the switch conducts; a tone above -22 dBm meets the high state only for the step time, or when MODE 01 holds it.
+
+### Clock harmonic
+
+With no tone, the clock's 96th harmonic (1571.33 MHz) reads 4.0 uV, -97.9 dBm, at RFOUT into 50 ohm at tt (`make clock-harmonic`, 2026-12-24, 149 s), over two clock periods from the fifth rising edge after EN. Referred to the input through the 19.2 dB of gain it is about -117 dBm, 4.1 MHz below L1's centre. There is no row for it.
 
 ## Behavioural model
 
-`model/lna.va` is a Verilog-A model of the amplifier between RFIN and RFOUT, with Ls and Ld inside, for system simulation and for the records too long to run on transistors. OpenVAF compiles it (`make model` writes `build/model/lna.osdi`), and ngspice loads it with `pre_osdi`. It is an incremental model about the operating point: it holds no bias, so its supply pin carries no DC, and you should drive it with signals only.
+`model/lna.va` is a Verilog-A model of the amplifier between RFIN and RFOUT, with Ls and Ld inside, for system simulation and for the records too long to run on transistors. OpenVAF compiles it (`make model` writes `build/model/lna.osdi`), and ngspice loads it with `pre_osdi`. It is an incremental model about the operating point: it holds no bias, so its supply pin carries no DC, and you should drive it with signals only. It models the high gain state only: it holds neither the gain-step blocks' load on the tank nor the low state.
 
 Its elements follow the circuit:
 
@@ -236,30 +302,32 @@ The table comes from the model bench of the CI run named under Results, with the
 
 | parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gm | 56.91 mS | 47.25 mS | 56.50 mS | 64.82 mS |
+| gm | 56.91 mS | 47.24 mS | 56.50 mS | 64.82 mS |
 | Cgs | 373 fF | 351 fF | 387 fF | 397 fF |
 | Cgx | 145 fF | 141 fF | 146 fF | 149 fF |
-| rg | 6.13 ohm | 6.90 ohm | 6.38 ohm | 5.63 ohm |
+| rg | 6.10 ohm | 6.84 ohm | 6.36 ohm | 5.61 ohm |
 | gmb | 10.09 mS | 9.43 mS | 9.56 mS | 10.51 mS |
-| cn | 322 fF | 300 fF | 338 fF | 346 fF |
+| cn | 322 fF | 301 fF | 338 fF | 347 fF |
 | Cst | 31 fF | 31 fF | 32 fF | 31 fF |
-| gt | 1.183 mS | 1.130 mS | 1.046 mS | 1.246 mS |
-| ct | 710 fF | 762 fF | 756 fF | 659 fF |
+| gt | 1.181 mS | 1.129 mS | 1.045 mS | 1.246 mS |
+| ct | 452 fF | 479 fF | 474 fF | 428 fF |
 | C1 | 1546 fF | 1700 fF | 1699 fF | 1392 fF |
-| C2 | 512 fF | 561 fF | 561 fF | 463 fF |
+| C2 | 513 fF | 561 fF | 561 fF | 464 fF |
 | gamma | 0.50 | 0.52 | 0.44 | 0.48 |
-| admittance fit error (RMS) | 2.9% | 2.6% | 2.4% | 3.3% |
+| admittance fit error (RMS) | 3.0% | 2.7% | 2.5% | 3.5% |
 | Ld | 5.948 nH | 6.029 nH | 5.896 nH | 5.896 nH |
 | Ld series loss (series Q) | 7.11 ohm (8.3) | 9.02 ohm (6.6) | 5.63 ohm (10.4) | 5.63 ohm (10.4) |
 | Ld shunt at TANK and at VDD, each | 24.8 fF, 170 uS | 18.8 fF, 108 uS | 35.0 fF, 206 uS | 35.0 fF, 206 uS |
 | Ls | 0.603 nH | 0.613 nH | 0.597 nH | 0.597 nH |
 | Ls series loss (series Q) | 0.787 ohm (7.6) | 0.992 ohm (6.1) | 0.626 ohm (9.4) | 0.626 ohm (9.4) |
 | Ls shunt at SRC | 23.2 fF, 149 uS | 17.7 fF, 97 uS | 32.3 fF, 174 uS | 32.3 fF, 174 uS |
-| S21, model | 19.37 dB | 18.04 dB | 19.76 dB | 20.15 dB |
-| S21, extracted transistors | 19.37 dB | 18.06 dB | 19.75 dB | 20.11 dB |
-| S21 error | 0.006 dB | 0.021 dB | 0.004 dB | 0.043 dB |
+| S21, model | 19.29 dB | 18.20 dB | 19.77 dB | 19.80 dB |
+| S21, extracted transistors | 19.35 dB | 18.07 dB | 19.75 dB | 20.11 dB |
+| S21 error | 0.065 dB | 0.128 dB | 0.017 dB | 0.309 dB |
 | NF, model | 0.97 dB | 1.30 dB | 0.75 dB | 0.75 dB |
-| IIP3, model | +1.88 dBm | +5.02 dBm | +3.17 dBm | +1.58 dBm |
+| IIP3, model | +1.70 dBm | +5.02 dBm | +3.09 dBm | +1.31 dBm |
+
+The model is fitted on lna_core alone, so the gain-step blocks' load on the tank (the off switch's 175 fF and 15.5 kohm, the taps' 60 fF) is in the transistors' S21 but not in the model's; ct fell from 710 to 452 fF at tt with Cd's retune from 0.49 to 0.23 pF. Before the blocks the S21 error was at most 0.043 dB, and it is now at most 0.309 dB (ff_cold). The model holds the high gain state only.
 
 The model's NF is printed for your information and holds no row. It lies within 0.08 dB of the rf bench's NF at every corner in the same run.
 

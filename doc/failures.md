@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, the cause and the fix. Figures are from `signoff sim` at the typical corner (tt, 1.2 V, 27 C) on the schematic unless another run is named.
+Each entry gives what failed, the cause and the fix. Figures are from `signoff sim` at the typical corner (tt, 1.2 V, 27 C) on the schematic unless another run is named. From "Undriven nets reported on a sound design" on, the entries come from the gain-step mode; their runs are on the extracted core with the drawn coils, or on scratch copies of a bench where named.
 
 ## Gain 12.6 dB with the first-cut output match
 
@@ -75,3 +75,135 @@ The first drawn coils were sized on the current-sheet expression alone: Ld with 
 ## Palace's adaptive sweep on the one-turn coil
 
 The first EM run of Ls used Palace's adaptive frequency sweep, which stalled near an error of 3e-3 and did not finish. `benches/em.py` now solves every frequency of the sweep in full (0.5 to 5 GHz in 0.5 GHz steps and 1.575 GHz), which took 15 minutes for Ls and 36 minutes for Ld at a 2 um mesh with three processes.
+
+## Undriven nets reported on a sound design
+
+The first synthesis script stopped in `check -assert` with 22 problems, one for each register output (gain_low, over_last, under_count and config_sync). Yosys had mapped the flip-flops to sg13g2_dfrbpq_1 without knowing the cell's pin directions, so it took every Q pin for an input. The script now reads the Liberty file with `read_liberty -lib` before elaboration, and the check passes with no problems.
+
+## Undriven output accepted by check
+
+A copy of the RTL with the GAIN_LOW assignment removed passed `check -assert` and the output-port count. It failed later only because the statistics of the emptied design (0 cells) carry no area figure. Synthesis ties an output that nothing drives to `1'hx`, and check does not report a constant. The script now searches the written netlist for any x or z constant, deletes the netlist and fails with "undriven net or output in the netlist (1'hx)".
+
+## Kit cell models in Icarus 13
+
+The reset test on the synthesised netlist would not compile. Icarus 13 stops with "sorry: ifnone with an edge-sensitive path is not supported" on 68 lines of the kit's sg13g2_stdcell.v. With the specify blocks removed it compiled, but it gave unknown_outputs = 10016 in 10016 checks, because the flip-flop models take clock, data and reset through delayed_* nets that only `$setuphold` and `$recrem` drive. benches/logic.py now writes a copy into the run folder with only the ifnone keyword removed. Those paths become unconditional with the same zero delays, Icarus makes the delayed nets copies of their signals, and the netlist gives unknown_outputs = 0 and failures = 0.
+
+## Link delay in the scratch transient
+
+GAIN_LOW rose 0.90 ns after the second OVER edge. The bridge settings predict 0.40 ns (100 ps input, 200 ps d_cosim and half of the 200 ps output ramp). The transient ran with a 10 ns maximum step, and the adc_bridge registers a crossing only at the next time point after the 1 ns clock edge. With a 20 ps maximum step the delay was 0.410 ns. The RF benches run at picosecond steps, so they will see the bridge delays alone.
+
+## Relative .vvp path
+
+A subcircuit with `sim_args=["build/rtl/gain_control.vvp"]` failed with "Unable to open input file" and "mismatched XSPICE/co-simulator input counts: 8/0", because each run works in a folder of its own. The path is now written as `$ROOT/build/rtl/gain_control.vvp`.
+
+## Measures in the scratch deck
+
+The first scratch transient ran, but every measure failed, because `{vdd}` and the `.param` period are not vectors inside `.control`. The deck now feeds a supply reference node and sets the threshold and period with `let`.
+
+## Testbench keyword
+
+The first testbench did not compile, because a loop variable was named `edge`, which is a Verilog keyword. It is now `number`.
+
+## Gain step spread over the corners
+
+A shunt of rppd and PMOS alone missed the 11 to 13 dB step row. These runs cancelled the switch's capacitance with a negative capacitor in a scratch copy. With 7.1 um of 0.5 um rppd and a 400 um switch the step read 12.32 dB at tt, 11.02 dB at ss_hot, 11.61 dB at ss_cold and 13.56 dB at ff_cold. With 6.7 um of rppd and a 600 um switch it read 10.88 dB at ss_hot and 13.24 dB at ff_cold. The tank's own loss moves against the shunt. An ideal 30 ohm shunt already stepped 12.53 dB at ss_hot and 13.71 dB at ff_cold. Fitted from ideal shunts of 30 and 40 ohm, the tank's own resistance falls from about 116 ohm at ff_cold to 97 ohm at ss_hot, while rppd and the PMOS both rise at the slow corners, which widens the spread to 2.4 to 2.5 dB. A 4.4 pF MIM in series with about 16 ohm fixed it. With the resistance below the capacitor's reactance, the shunt's conductance rises with both R and C, so the slow corners shunt more. The step now reads 11.59 to 12.31 dB over the four corners.
+
+## Step lost to detuning
+
+The off switch's drain capacitance detunes the tank. The first switch (300 um, 176 fF) took S21 at tt from 19.37 to 18.97 dB. A 600 um switch stepped 10.70 dB at tt, against 11.30 dB with its capacitance cancelled by a negative capacitor in a scratch copy. With the final switch's 175 fF the S21 stretch row read 17.60 dB at ss_hot against its 18 dB. Cd was then retuned for the switch and the detector taps (Cd retuned for the gain-step blocks, below).
+
+## Loss through the switch's gate
+
+With a 24 um pull-up in the driver, the off switch loaded TANK with 5.0 kohm in parallel (300 um switch), against 9.9 kohm with its gate tied straight to VDD. The driver's output resistance sat in series with the switch's Cgd. A 64 um pull-up raised it to 7.1 kohm. The final shunt, with less resistance in series, reads 15.5 kohm at tt.
+
+## Drain pumped below ground
+
+With the series MIM and only a 20 kohm bleed from the drain to VDD, a -12 dBm tone in the high state took the switch's drain from 1.52 V down to -0.52 V, so its drain-source voltage reached 1.72 V against the kit's 1.6 V. The switch conducts on each positive tank peak, and the MIM and bleed act as a clamp that shifts the drain's DC level down. A 200 ohm rppd across the MIM in place of the bleed ties the drain to the tank's DC level. At -10 dBm the drain-source peak now reads 1.43 V.
+
+## Control variable lost after an analysis
+
+`alter vgain dc = $&supply` stopped the low-gain deck with "&supply: no such variable", because the vector belonged to the operating point's plot and the sp run had made a new plot current. The supply is copied into a control variable right after the operating point, and the deck alters the source from that.
+
+## Wide single-finger PMOS
+
+A 40 um PMOS drawn as one finger carried 0.16 uA where the same device in four 10 um fingers carried 16 uA at the same bias (tt, Vsg 0.4 V). The kit's model leaves its range for a single finger wider than about 15 um. Every PMOS in the detector now keeps its fingers at 10 um.
+
+## Source capacitance of long detector gates
+
+The first detector devices (10 to 40 um wide, 1 to 10 um long) showed 40 to 500 fF at the tapped source at 1.575 GHz, far above their junction and overlap. The channel charge of a long gate follows the source, so the node grows with I L^2. The detector was then sized from a sweep of mismatch against this capacitance at several currents.
+
+## Tap ratio against the cap corners
+
+With the attack tap set by a bare 4 um cap_cmim against the detector's own capacitance, the attack ratio moved by 8.7% for the 10% cap_cmim corner while the release ratio moved by 2%, so the hysteresis would have moved by about 0.6 dB between the cap corners. A shunt cap_cmim on the attack node fixed it. With equal total capacitance on both nodes the static thresholds lay 16.01 to 16.03 dB apart at the four corners. The final taps give the attack node three quarters of the release node's capacitance to save tap load, and the spread over the corners is 0.3 dB.
+
+## Shared detector gate
+
+With one gate node for both detectors and the reference, the static thresholds lay 17.19 dB apart against a small-signal tap ratio of 15.72 dB (tt). The release tap's swing reached the shared gate through Cgs (9 mV at the attack level), which cut the attack detector's effective swing and raised the reference. Each gate now has its own 20 kohm and 0.3 pF, and the thresholds lay 16.03 dB apart for a tap ratio of 15.95 dB.
+
+## Slow first threshold run
+
+The first ramp bench ran a 21 us ramp at 25 ps steps and took 19.5 minutes at tt. The detector lagged by about 160 ns (0.4 dB at 2.6 dB/us), because its 545 kohm load saw a 37 fF filter cap, 24 fF of rppd and the comparators' inputs. The added cap is gone. The bench now finds each threshold from a static staircase on the detector alone and then ramps slowly only 1 dB either side of it, at 52 ps steps.
+
+## Repeated times in the written waveforms
+
+The first complete bench run stopped with "time must be strictly increasing". ngspice steps by about 1e-18 s at each corner of the envelope, and wrdata wrote those times with 10 digits, so neighbouring rows carried the same time. The decks now set numdgt to 15 before writing.
+
+## Hysteresis spread over mismatch
+
+With 40 um by 0.5 um detector devices at 1.1 uA, Rs dropping 30 mV and a 14/13 reference, seven of the 16 samples at tt read a hysteresis from 3.07 to 5.65 dB (about 0.9 dB sigma). Each detector's current differed from the reference's by 1.2% (sigma), against a rise of only 7.7% at the threshold, and each comparator added about 0.2 dB. The devices are now 1 um long at 0.57 uA, Rs drops 9 mV, the reference sits 13% above a quiet detector and the release tap rose from 0.81 to 0.82. The static thresholds of the 16 samples then lie about 0.5 dB (sigma) apart, and the hysteresis row reads 3.3 to 5.4 dB over them. The detectors' own mismatch is the larger part, and the tap load of about 60 fF holds it there.
+
+## Attack level at ss_hot
+
+With a reference of 8/7 of RL the attack read -27.7 dBm at tt and -24.6 dBm at ss_hot, 0.6 dB inside the row. At ss_hot the tank's gain is 1.9 dB lower and the detector needs 1.3 dB more swing (Ut). A reference of 10/9 moved every attack level down by about 1.1 dB, but widened the hysteresis spread to 3.26 to 5.94 dB. The reference is now 17/15, which keeps the attack at ss_hot 1.6 dB inside the row.
+
+## Detector lag with a 612 kohm load
+
+With RL at 612 kohm (0.35 V), the ramp read the attack 0.33 dB and the release 0.47 dB past the static levels at tt, above the bench's 0.3 dB resolution. A 0.5 um rppd of 2350 squares carries about 56 fF at each end, mostly from its edges, so the output's time constant was near 80 ns with the comparator's input, and the staircase's 150 ns steps had not settled either. RL is now 437 kohm (0.25 V), which costs the comparators 30% of their margin and brings the node's time constant near 45 ns.
+
+## Ramp too fast for the detector
+
+At 2.0 dB/us the release read 0.32 to 0.33 dB past the static level at all four corners. A small step in level reaches 63% at the detector output only after 85 ns, because the gate and bias nodes settle behind the 45 ns output node. The slow windows now run at 1.6 dB/us, 0.1 dB a clock period.
+
+## Planted fault stopped the bench instead of failing the row
+
+With the taps swapped, the bench stopped at all four corners with "OVER must be high and UNDER low at the top of the ramp", and then with "UNDER is first asserted ... before its slow window". In the fault the release detector crosses its level only 3 dB below the top, after a fast rise of 100 dB/us, and it had not caught up at the two edges of the top. The top now lasts four clock periods, only its second half is checked, and UNDER is watched from there. The patched copy now reads a hysteresis of -27.5 to -28.1 dB at the four corners.
+
+## Comparator kickback
+
+About 8 mV of the latch's kickback reaches each comparator input at every clock edge, and the reference, which feeds both comparators, takes about 16 mV. It decays within 30 ns, and the part left at the next decision reads as an offset of about 0.1 dB, which differs between OVER and UNDER. A cascoded preamp (16 um by 1 um pair) took the Miller path away but lost gain, and its offset over 12 seeds grew to 5 mV, so the preamp stays as it was. This is not fixed.
+
+## Cd retuned for the gain-step blocks
+
+The off switch adds 175 fF at TANK and the detector taps about 60 fF, which took S21 at tt from 19.37 to 18.90 dB with Cd unchanged at 18 um. Cd is now 12.4 um a side (0.23 pF), and the rf bench reads S21 19.35 dB, S11 -12.04 dB, S22 -19.7 dB and NF 0.913 dB at tt (`signoff sim signoff/lna.toml rf --corner tt`, 2026-12-24).
+
+## Harmonic window in the function bench
+
+The first function bench with the controller acting also read the clock's harmonic at RFOUT, which needs a maximum step of 40 ps over the quiet part, and it took 24 minutes at tt. The harmonic now has a bench of its own outside CI (`make clock-harmonic`), and the function bench runs at ngspice's default truncation error control in about 11 minutes.
+
+## Enable time read from clock spikes
+
+With CLK running, the supply current carries a spike at each clock edge from the comparators and the controller's bridges, and the enable time, read as the moment the current stays within 1% of its final value, read 283 ns against 181 ns without the clock. The current is now averaged over one clock period (a running mean) before the enable time is read.
+
+## OVER at start-up with a -40 dBm tone
+
+At ss_cold the comparators gave OVER at the third and fourth rising edges after EN, with a -40 dBm tone 12 dB below the attack level, which would have stepped the gain. The detectors' shared bias (BIASN) settles 300 to 450 ns after EN, and the reference, whose load was as large as the detectors', settled after the attack detector's output, so the attack comparator saw its output above the reference for a few edges. Two fixes: the reference is one device of twice the detectors' width with half their load (17/30 of RL), so it settles ahead of them; and the controller holds its state and its counts at zero for the first five edges after the reset lifts, so it first acts at the eighth rising edge after EN (about 490 ns). The controller's testbench and the function bench count OVER samples from that edge.
+
+## Controller image not found in a clone with capitals in its path
+
+The first `.ci/run` in a fresh clone gave no step time at any corner: "no falling crossing of 0.6 after 4e-07 s". The clone's folder was /tmp/ci.nNsr, and ngspice folds the d_cosim sim_args to lower case, so it looked for /tmp/ci.nnsr/.../gain_control.vvp, said "Unable to open input file" and "mismatched XSPICE/co-simulator input counts: 8/0", and ran on with GAIN_LOW at the bridge's undefined level. The function bench was not hit, because signoff copies the image into the run folder of a deck that it runs. The gain_step bench now does the same (`benches/variant.py`), and the gain_step bench, the function bench's post script and the clock harmonic's post script refuse a log with either message, with test cases typed from that run in `tests/cases/`.
+
+## Operating point of the schematic rf bench at ff_cold
+
+In the same run the rf_schematic bench passed its 600 s limit at ff_cold, where it had taken about a minute before the gain-step blocks. Each analysis solves the operating point again, and with Sparse 1.3 one solve took 55 s and warned of a singular matrix at the gain switch's node MID, between the series MIM and its two rppd resistors (copies of the run's deck, each with one part of the switch replaced: with an ideal 200 ohm resistor in place of the rppd across the MIM the solve took 3.4 s). KLU solves it in 1.4 s, but it breaks .noise. A .nodeset that starts MID and DRAIN at 1.2 V, near the supply where they sit for DC, takes the solve to 3 s and the same operating point. Placed in the gain switch's subcircuit, it also reached the transient decks, which use KLU: in the second `.ci/run` their operating point at ss_cold fell back to ngspice's transient op, and at ff_cold the function and gain_step transients stopped with "Timestep too small" at 66 ns, the second clock edge. Copies of those decks without it ran to the end at ff_cold and ss_cold. The guess now stands in `benches/schematic_start.spice`, which only the rf_schematic bench includes, and that bench runs in 27 s at ff_cold (`signoff sim signoff/lna.toml rf_schematic --corner ff_cold`, 2026-12-24).
+
+## Transient benches slowed by the controller
+
+With the controller in the deck, ngspice lowers trtol from 7 to 1 for every XSPICE A device ("Reducing trtol to 1 for xspice 'A' devices"), which halved the tone's time step. The function bench took 806 s and the gain_step bench 1054 s at tt, and the whole `.ci/run` took 51 minutes. `set xtrtol=7` keeps the default: the function bench then took 376 s and gain_step 556 s at tt, and copies of the decks at ff_cold and ss_cold took 6 and 8 to 9 minutes on one thread. The function bench's gain reads 19.06 dB against 19.29 dB at trtol 1, and the gain_step bench's gain error -0.16 dB against -0.03 dB, so both transient readings of the gain move about 0.2 dB down (runs of `signoff sim` at tt on 2026-12-24).
+
+## Swapped divider no longer caught
+
+With Cd retuned from 0.49 to 0.23 pF for the gain switch and the detector taps, the planted swapped-divider fault (C1 and C2 exchanged) reads S21 14.46 to 16.26 dB over the four corners, above the s21 row's 13 dB, so the row no longer catches it (first `.ci/run` of 2026-12-24). The swap keeps the series capacitance of C1 and C2 and changes only how the load is transformed up to the tank; why the swap now passes where it failed with 0.49 pF was not worked out here. The fault stays as it is and stands as a listed miss in `signoff/pending`.
+
+## Off switch clipping the tank in the high state
+
+The off switch conducts on the tank's positive peaks once they pass about 0.3 V above VDD: 0.03 mA at -25 dBm, 1.2 mA at -20 dBm and 7.9 mA at -10 dBm (`make compression`, tt, 2026-12-24). The high state's input 1 dB compression point is -18.08 dBm, against -15.0 dBm from the architecture's run with the lumped coils and no switch; that run differs in its coils too, so the switch's own share is not separated here. The PMOS's drain becomes its source above VDD + |Vt|, and its gate at VDD can't hold it off. In automatic mode the gain steps down at the attack level (near -28.6 dBm) before the switch conducts, so only MODE 01 or the step time meets this. Not fixed; a switch whose far side does not sit at VDD, with the MIM blocking its DC, is the next thing to try.
