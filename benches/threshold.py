@@ -38,10 +38,12 @@ STAIR_SETTLED = 0.5e-3
 # ramp in dB/us, its slow windows about each static level, and its ends
 # The slow rate moves the tank 0.1 dB a clock period. With half a period from
 # the decision to the sampling edge and the detector's 70 ns to 63% of a step,
-# the level read lies at most 0.26 dB past the crossing.
+# the level read lies at most 0.26 dB past the crossing. A window of 0.5 dB
+# either side of the static level leaves five edges before the crossing; at
+# 1 dB the ramp took 171 s at tt against 110 s, and chose the same edges.
 SLOW = 1.6
 FAST = 100.0
-WINDOW = 1.0
+WINDOW = 0.5
 BELOW = 3.0
 ABOVE = 3.0
 SETTLE = 100e-9

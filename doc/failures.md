@@ -144,6 +144,8 @@ With one gate node for both detectors and the reference, the static thresholds l
 
 The first ramp bench ran a 21 us ramp at 25 ps steps and took 19.5 minutes at tt. The detector lagged by about 160 ns (0.4 dB at 2.6 dB/us), because its 545 kohm load saw a 37 fF filter cap, 24 fF of rppd and the comparators' inputs. The added cap is gone. The bench now finds each threshold from a static staircase on the detector alone and then ramps slowly only 1 dB either side of it, at 52 ps steps.
 
+The threshold bench still took 218 to 234 s a corner and 212 to 278 s a mismatch sample in a full CI run of 1900 s, and its ramp deck took most of it (163 s of 199 s at tt, alone on the machine). Two cuts were tried on that ramp deck at tt, run outside signoff with the static levels of the tt run, four decks side by side. Relative tolerance 1e-3 instead of the configuration's 1e-4 took 85 s against 171 s, but the attack decision came one clock edge earlier (0.008 dB past the static level against 0.124 dB), so it was not taken. Slow windows of 0.5 dB either side of each static level, instead of 1 dB, took 110 s and chose the same edges (attack 0.127 dB and release 0.153 dB past the static levels, against 0.124 and 0.143 dB); the bench now uses them.
+
 ## Repeated times in the written waveforms
 
 The first complete bench run stopped with "time must be strictly increasing". ngspice steps by about 1e-18 s at each corner of the envelope, and wrdata wrote those times with 10 digits, so neighbouring rows carried the same time. The decks now set numdgt to 15 before writing.
