@@ -63,6 +63,10 @@ def grouping(devices):
             return "Ld"
         if path[:2] == ["xdut", "xcore"] and len(path) in (3, 4) and path[2] in devices:
             return core_role(*devices[path[2]])
+        if path[:2] in (["xdut", "xdriver"], ["xdut", "xswitch"]):
+            return "gain switch and driver"
+        if path[:2] in (["xdut", "xdetector"], ["xdut", "xover"], ["xdut", "xunder"]):
+            return "detectors and comparators"
         raise MeasurementError(f"no group for the noise of {name}")
     return group
 

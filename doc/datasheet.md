@@ -143,22 +143,24 @@ The extracted core gives more gain than the schematic with the same coils becaus
 
 NF stays below 1.3 dB from 1.2 to 2.0 GHz at tt and below 1.75 dB at ss_hot, the worst corner, where the transistors are slow and hot.
 
-The rf bench's `.noise` run also writes each device's share of the output noise at 1.575 GHz, and `make noise-table` groups them. The table is from that target at tt on 2026-12-24 (NF 0.911 dB), on the extracted core with the drawn coils. The last column is the NF with that group's noise removed and every other source kept.
+The rf bench's `.noise` run also writes each device's share of the output noise at 1.575 GHz, and `make noise-table` groups them. The table is from that target at tt on 2026-12-25 (NF 0.913 dB), on the extracted core with the drawn coils and the gain-step blocks in the high state. The last column is the NF with that group's noise removed and every other source kept.
 
 | group | share of the amplifier's own output noise | NF without it |
 |---|---|---|
-| Lg (off chip, Q 30) | 48.3% | 0.495 dB |
-| M1 | 23.9% | 0.710 dB |
-| Rbig | 17.5% | 0.765 dB |
-| M2 | 3.3% | 0.884 dB |
-| Ls | 2.7% | 0.888 dB |
-| Ld | 2.6% | 0.890 dB |
-| Rtank | 1.1% | 0.902 dB |
-| the capacitors' series loss | 0.3% | 0.909 dB |
-| the supply damping resistors | 0.3% | 0.909 dB |
+| Lg (off chip, Q 30) | 48.1% | 0.498 dB |
+| M1 | 23.8% | 0.712 dB |
+| Rbig | 17.4% | 0.768 dB |
+| M2 | 3.3% | 0.886 dB |
+| Ls | 2.7% | 0.891 dB |
+| Ld | 2.6% | 0.892 dB |
+| Rtank | 1.1% | 0.904 dB |
+| detectors and comparators | 0.3% | 0.911 dB |
+| the capacitors' series loss | 0.3% | 0.911 dB |
+| the supply damping resistors | 0.2% | 0.912 dB |
+| gain switch and driver | 0.1% | 0.913 dB |
 | every other device | below 0.05% each | |
 
-Lg's loss leads, because it sits in series with the source ahead of the input loop's gain. Rbig comes third with 17.5%, about 0.15 dB of the NF. Its resistance is far above the gate node's impedance, but its noise current flows into that node, where the loop's gain of about 5.5 lifts it as it lifts the source's. The coils and Rtank sit after the gain of M1 and add about 0.05 dB together.
+Lg's loss leads, because it sits in series with the source ahead of the input loop's gain. Rbig comes third with 17.4%, about 0.15 dB of the NF. Its resistance is far above the gate node's impedance, but its noise current flows into that node, where the loop's gain of about 5.5 lifts it as it lifts the source's. The coils and Rtank sit after the gain of M1 and add about 0.05 dB together.
 
 ### Stability
 
