@@ -335,18 +335,30 @@ The model's NF is printed for your information and holds no row. It lies within 
 
 ### Model against transistors in two tones
 
-A two-tone run on the transistors is too long for CI, so `make two-tone` runs it on the extracted core with the drawn coils at tt, outside CI, through the same board and source, at -40, -35 and -30 dBm a tone. It was run on 2026-12-24 (10 minutes on one core). The model's figures are from the model bench at tt run by `make plots` on the same day.
+A two-tone run on the transistors is too long for CI, so `make two-tone` runs it on the extracted core with the drawn coils at tt, outside CI, through the same board and source, at -40, -35 and -30 dBm a tone, with GAIN_LOW held low, so the high state holds as under MODE 01. It was first run on 2026-12-24, before the gain-step blocks were added (10 minutes on one core); the plot and the table's row for that run are from it, beside the model bench at tt of `make plots` on the same day.
 
-![The model's two-tone output beside the transistors' at tt](two_tone.png)
+![The model's two-tone output beside the transistors' at tt, before the gain-step blocks](two_tone.png)
 
 | source | IIP3 | fundamental slope | IM3 slope |
 |---|---|---|---|
-| model, fitted on the extracted core (model bench at tt) | +1.88 dBm | 1.003 | 2.984 |
-| extracted transistors (`make two-tone`) | +0.07 dBm | 0.999 | 2.783 |
+| model, fitted on the extracted core (model bench at tt, 2026-12-24) | +1.88 dBm | 1.003 | 2.984 |
+| model, fitted on the extracted core (model bench at tt, 2026-12-25) | +1.70 dBm | 1.003 | 2.988 |
+| extracted transistors, before the gain-step blocks (`make two-tone`, 2026-12-24) | +0.07 dBm | 0.999 | 2.783 |
+| extracted transistors, with the gain-step blocks (`make two-tone`, 2026-12-25) | refused: IM3 slope 3.464 | 0.995 | 3.464 |
+
+`make two-tone` on 2026-12-25, with the gain switch, the driver, the detectors and the comparators on the tank, refused its figure, because the products grew by 3.46 dB per dB, past the bench's 0.3 of 3. Its three levels read:
+
+| level a tone | fundamental out | IM3 below | IM3 above | intercept at this level |
+|---|---|---|---|---|
+| -40 dBm | -20.77 dBm | -93.05 dBm | -101.01 dBm | -3.86 dBm |
+| -35 dBm | -15.77 dBm | -81.50 dBm | -86.23 dBm | -2.14 dBm |
+| -30 dBm | -10.82 dBm | -63.69 dBm | -58.41 dBm | -6.21 dBm |
+
+Scratch copies of that run's netlist, with blocks left out and not part of the project, read the upper product at -30 dBm a tone at -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either (intercepts -4.31, -4.73 and +0.04 dBm; at -35 dBm -1.94, -1.10 and -0.42 dBm). Both blocks add third-order products and more: the off switch conducts on the two tones' common peaks, and the release tap, at 0.82 of the tank, drives its detector's source well past the level that it is sized for (Design failures, "Gain-step blocks adding third-order products"). The model holds neither block, so its IIP3 stands 4 to 8 dB above these transistors' intercepts in the high state. In automatic mode, two such tones (together -27 dBm) lie above the attack level and the gain steps down.
 
 The model's S21 at 1.575 GHz is 19.372 dB against the transistors' 19.366 dB, and its IIP3 reads 1.8 dB higher. The model carries M1's transfer curve to third order, with g2 and the current through Ls, but its capacitances and its body effect are linear. On the transistors, Cgs and gmb also follow the signal. Fits of the admittance at Vgs 25 mV either side of the operating point gave Cgs a slope of 1.1 per volt of its value and gmb a slope of 7.4 per volt (with the lumped coils, before they were drawn). Each term alone moved the model's IIP3 by about 1 dB, +1.0 dB for Cgs and -0.9 dB for gmb, and the two together by +5.7 dB. These runs used a copy of the model outside the bench and are not part of the project. Their third-order products partly cancel, so neither term alone accounts for the difference, and the model keeps the transfer curve alone.
 
-For the IIP3 row this means that the model's figure stands about 2 dB above the transistors'. The least IIP3 of the model is +1.61 dBm over the crossings (ff_wcs_cold) and +1.58 dBm over the sign-off corners (ff_cold). If the offset holds, the transistors can be expected near -0.5 dBm at worst, more than 10 dB above the limit of -12 dBm. The row is judged on the model, as the specification asks.
+Before the gain-step blocks, the model's figure stood about 2 dB above the transistors'. The least IIP3 of the model is +1.61 dBm over the crossings (ff_wcs_cold) and +1.58 dBm over the sign-off corners (ff_cold). If that offset held, the transistors could be expected near -0.5 dBm at worst. With the gain-step blocks, the least intercept of the transistor run at tt is -6.21 dBm (at -30 dBm a tone), still 5.8 dB above the limit of -12 dBm; the corners were not run with the blocks. The row is judged on the model, as the specification asks.
 
 ## Coils
 

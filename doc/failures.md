@@ -209,3 +209,7 @@ With Cd retuned from 0.49 to 0.23 pF for the gain switch and the detector taps, 
 ## Off switch clipping the tank in the high state
 
 The off switch conducts on the tank's positive peaks once they pass about 0.3 V above VDD: 0.03 mA at -25 dBm, 1.2 mA at -20 dBm and 7.9 mA at -10 dBm (`make compression`, tt, 2026-12-24). The high state's input 1 dB compression point is -18.08 dBm, against -15.0 dBm from the architecture's run with the lumped coils and no switch; that run differs in its coils too, so the switch's own share is not separated here. The PMOS's drain becomes its source above VDD + |Vt|, and its gate at VDD can't hold it off. In automatic mode the gain steps down at the attack level (near -28.6 dBm) before the switch conducts, so only MODE 01 or the step time meets this. Not fixed; a switch whose far side does not sit at VDD, with the MIM blocking its DC, is the next thing to try.
+
+## Gain-step blocks adding third-order products
+
+`make two-tone` (tt, extracted core with the drawn coils, GAIN_LOW held low, 2026-12-25) refused its figure: the third-order products rose by 3.46 dB per dB over -40, -35 and -30 dBm a tone, and the upper product at -30 dBm read -58.41 dBm, against +0.07 dBm of intercept and a slope of 2.78 before the blocks were added. Scratch copies of the run's netlist at -30 dBm a tone read -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either, so each block adds its share. The cause in the switch is the one under "Off switch clipping the tank in the high state": the two tones' common peaks pass VDD + |Vt|. In the detector, the release tap carries 0.82 of the tank to the source of a weak-inversion PMOS, whose current rises exponentially with it, so at these levels the detector rectifies and draws pulses of current from the tank through its tap. Not fixed. The intercepts at each level (-3.86, -2.14 and -6.21 dBm) stay above the specification's -12 dBm, which is judged on the model. A lower release tap with a larger trip ratio, or a source resistor that degenerates the detector, and the off switch's drain held below VDD, are the things to try; each changes the tank's load, so Cd and the thresholds move with it.
