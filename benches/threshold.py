@@ -38,12 +38,14 @@ STAIR_SETTLED = 0.5e-3
 # ramp in dB/us, its slow windows about each static level, and its ends
 # The slow rate moves the tank 0.1 dB a clock period. With half a period from
 # the decision to the sampling edge and the detector's 70 ns to 63% of a step,
-# the level read lies at most 0.26 dB past the crossing. A window of 0.5 dB
-# either side of the static level leaves five edges before the crossing; at
-# 1 dB the ramp took 171 s at tt against 110 s, and chose the same edges.
+# the level read lies at most 0.26 dB past the crossing. The static level
+# has no comparator in it, so a comparator's offset moves the crossing off
+# it: over 16 mismatch samples (.ci/run, 2026-12-25) the attack came 0.07 dB
+# before to 0.60 dB past it. Windows of 0.5 dB saved a third of the ramp's
+# time at tt but missed two of those samples' crossings.
 SLOW = 1.6
 FAST = 100.0
-WINDOW = 0.5
+WINDOW = 1.0
 BELOW = 3.0
 ABOVE = 3.0
 SETTLE = 100e-9

@@ -222,7 +222,7 @@ The shunt is a 4.4 pF cap_cmim (23 ohm at 1.575 GHz) in series with 6.5 ohm of r
 
 ### Detectors and comparators
 
-Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.128 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.82) over the cap corners. The hysteresis is the tap ratio less the tank's step, about 16.2 - 12.1 = 4.1 dB; the threshold bench reads 4.40 dB at tt. The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
+Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.128 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.82) over the cap corners. The hysteresis is the tap ratio less the tank's step, about 16.2 - 12.1 = 4.1 dB; the threshold bench reads 4.39 dB at tt. The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
 
 Each comparator is a PMOS preamp (gain near 12) ahead of a StrongARM latch turned over for the low input level, with a NOR latch that holds the decision. It decides on CLK's falling edge, so the decision is settled at the rising edge, half a period later, where the controller samples it. About 8 mV of the latch's kickback still reaches each comparator input at a clock edge and decays within 30 ns; it reads as an offset of about 0.1 dB (Design failures, "Comparator kickback").
 
@@ -232,7 +232,7 @@ Each comparator is a PMOS preamp (gain near 12) ahead of a StrongARM latch turne
 
 ### Figures at tt
 
-The rows of the gain-step mode are held at every sign-off corner and the threshold rows also over 16 mismatch samples; the worst figures stand under Results. At tt (`signoff sim signoff/lna.toml BENCH --corner tt`, 2026-12-24, the threshold bench on 2026-12-25 after its slow windows were narrowed, on the extracted core with the drawn coils):
+The rows of the gain-step mode are held at every sign-off corner and the threshold rows also over 16 mismatch samples; the worst figures stand under Results. At tt (`signoff sim signoff/lna.toml BENCH --corner tt`, 2026-12-24, on the extracted core with the drawn coils):
 
 | figure | value | row limit | bench |
 |---|---|---|---|
@@ -247,11 +247,11 @@ The rows of the gain-step mode are held at every sign-off corner and the thresho
 | step time, -20 dBm tone to the switch gate at half supply | 156 ns | at most 500 ns | gain_step |
 | gain after the step less the low state's S21 | -0.03 dB | within 1 dB | gain_step |
 | attack level at the input | -28.64 dBm | -34 to -24 dBm | threshold |
-| release level at the input | -33.04 dBm | | threshold |
-| hysteresis | 4.40 dB | 3 to 6 dB | threshold |
+| release level at the input | -33.03 dBm | | threshold |
+| hysteresis | 4.39 dB | 3 to 6 dB | threshold |
 | attack and hysteresis over 16 mismatch samples | -30.4 to -27.5 dBm, 3.26 to 5.64 dB | as above | threshold |
 
-The function bench ran 806 s, gain_step 1054 s, threshold 244 s and its 16 samples 896 s, with four to six runs side by side on 8 cores. With its slow windows narrowed from 1 dB to 0.5 dB either side of each static level, the threshold bench ran 143 s at tt alone on the machine (2026-12-25), against 199 s before. The threshold bench reads the attack and release at the tank from a staircase and a slow ramp on the detectors and comparators alone, driven from a source with the tank's impedance, and refers them to the input with the amplifier's own AC transfer in each state from the same bench.
+The function bench ran 806 s, gain_step 1054 s, threshold 244 s and its 16 samples 896 s, with four to six runs side by side on 8 cores. The threshold bench reads the attack and release at the tank from a staircase and a slow ramp on the detectors and comparators alone, driven from a source with the tank's impedance, and refers them to the input with the amplifier's own AC transfer in each state from the same bench.
 
 ### Compression and device voltages
 
