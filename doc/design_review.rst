@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The hysteresis is the tap ratio (16 dB) less the gain step, so a 13.5 dB step inside a 10 to 14 dB row would leave 2.5 dB, under a 3 dB floor.
      - minor
      - The step row is 11 to 13 dB and the hysteresis row 3 to 6 dB.
-     - rf_low bench, row gain_step; threshold bench, rows hysteresis and hysteresis_mismatch (16 samples), and the swapped_taps fault, which must turn the hysteresis negative
+     - rf_low bench, row gain_step; threshold bench, rows hysteresis and hysteresis_mismatch (16 samples), and the swapped_taps fault, which must turn the hysteresis negative in row hysteresis_tt
    * - D1
      - The locked Q row of Ls could not run, because signoff asks a row whose bench never uses the corners' supply to say why in its reason, and the locked row had none. It stood open under a 'tool:' row with a row of the project's own in its place.
      - minor
