@@ -26,7 +26,7 @@ Datasheet of the kabel GPS L1 low-noise amplifier tells you how to use the ampli
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-24, the third after the gain-step mode was added, before the commits that changed only the documents. `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml`, `signoff/ld_coil.toml` and `signoff/ls_coil.toml`, and in SIGNOFF OPEN for `signoff/lna.toml`: all 46 rows were met, four of the five planted faults were caught, and the swapped-divider fault, which the s21 row no longer catches, is the one listed miss in `signoff/pending` (Sign-off, below). The whole `.ci/run` took 31.7 minutes (1900 s) on 8 cores.
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, after the hysteresis_tt row was added, before the commits that changed only the documents. `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml`, `signoff/ld_coil.toml` and `signoff/ls_coil.toml`, and in SIGNOFF OPEN for `signoff/lna.toml`: all 47 rows were met, four of the five planted faults were caught, and the swapped-divider fault, which the s21 row no longer catches, is the one listed miss in `signoff/pending` (Sign-off, below). The whole `.ci/run` took 23.4 minutes (1404 s) on 8 cores. The run before it on the same day, with the swapped-taps fault run against the hysteresis row at all four corners, took 31.3 minutes (1880 s): signoff ran that fault's four threshold benches two at a time after the rows, for 425 s.
 
 | row | limit | drawn coils, worst | at | lumped coils, worst | at |
 |---|---|---|---|---|---|
@@ -68,6 +68,7 @@ The rows of the project's own for the gain-step mode, from the same run:
 | gain after the step less the low state's S21 (gain_step) | within 1 dB | -0.22 dB | ss_cold | -0.16 dB |
 | attack level at the input (threshold) | -34 to -24 dBm | -25.64 dBm | ss_hot | -28.64 dBm |
 | hysteresis (threshold) | 3 to 6 dB | 4.04 dB | ss_cold | 4.39 dB |
+| hysteresis at tt, the swapped-taps fault's row (threshold) | 3 to 6 dB | | | 4.39 dB |
 | attack level over 16 mismatch samples | -34 to -24 dBm | -27.50 dBm (from -30.40) | tt sample 7 | |
 | hysteresis over 16 mismatch samples | 3 to 6 dB | 3.26 dB (to 5.64) | tt sample 14 | |
 | controller testbench failures (Icarus, RTL) | 0 | 0 | | |
@@ -88,12 +89,12 @@ The same CI run gives these operating figures. The enable time is from EN at hal
 
 | corner | M1 current | M1 Vds | enable time | function | gain_step | threshold | rf_low |
 |---|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 186 ns | 426 s | 455 s | 230 s | 29 s |
-| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 215 ns | 418 s | 438 s | 234 s | 22 s |
-| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 470 s | 475 s | 218 s | 44 s |
-| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 469 s | 491 s | 227 s | 30 s |
+| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 186 ns | 281 s | 383 s | 202 s | 30 s |
+| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 215 ns | 272 s | 358 s | 197 s | 24 s |
+| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 317 s | 377 s | 187 s | 45 s |
+| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 298 s | 417 s | 201 s | 31 s |
 
-The threshold bench's 16 mismatch samples took 212 to 278 s each. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges; that record was made before the gain-step blocks were added and has not been run again.
+The threshold bench's 16 mismatch samples took 193 to 238 s each, and the swapped-taps fault's threshold bench at tt 177 s. The same benches ran about a quarter longer in the run before it, on the same machine; the figures were the same. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges; that record was made before the gain-step blocks were added and has not been run again.
 
 ## Ports
 
@@ -143,7 +144,7 @@ The rf deck ends with two sweeps that only the plots read: S-parameters from 1.0
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches, the rows of the project's own for the gain-step mode, three circuit faults and one logic fault. That configuration lists the leaf cells lna_core, ld_coil and ls_coil with their layouts, so every row is judged with the core and both coils drawn and extracted. The swapped-divider fault must fail the s21 row; since Cd was retuned for the gain-step blocks it no longer does (S21 14.46 to 16.26 dB), and it stands in `signoff/pending` as a listed miss. The swapped-taps fault exchanges the two detector taps and must fail the hysteresis_tt row, the hysteresis row at tt alone, which it turns negative (-27.9 dB); that row lets the fault run one threshold bench rather than one a corner. The dwell fault (`tests/faults/dwell_not_restarted.patch`) keeps the release dwell's count across a clock without UNDER and must fail the controller_failures row. The lumped-Ld fault puts the lumped Q 5 Ld back into the amplifier in place of the drawn ld_coil and must fail the model_s21 row, because the model takes Ld from the drawn coil's netlist. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. `signoff/ld_coil.toml` and `signoff/ls_coil.toml` check each coil cell (DRC, LVS, its extracted netlist, and its Q and inductance at 1.575 GHz from the coil bench at four corners), and the first carries the ld_turns fault, which draws Ld with three turns and must fail LVS. The faults that touch a drawing patch its layout script and rebuild the GDS, because every row simulates the extracted netlists.
+The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches, the rows of the project's own for the gain-step mode, three circuit faults and one logic fault. That configuration lists the leaf cells lna_core, ld_coil and ls_coil with their layouts, so every row is judged with the core and both coils drawn and extracted. The swapped-divider fault must fail the s21 row; since Cd was retuned for the gain-step blocks it no longer does (S21 14.46 to 16.26 dB), and it stands in `signoff/pending` as a listed miss. The swapped-taps fault exchanges the two detector taps and must fail the hysteresis_tt row, the hysteresis row at tt alone, which it turns negative (-27.89 dB in the same run); that row lets the fault run one threshold bench rather than one a corner. The dwell fault (`tests/faults/dwell_not_restarted.patch`) keeps the release dwell's count across a clock without UNDER and must fail the controller_failures row. The lumped-Ld fault puts the lumped Q 5 Ld back into the amplifier in place of the drawn ld_coil and must fail the model_s21 row, because the model takes Ld from the drawn coil's netlist. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. `signoff/ld_coil.toml` and `signoff/ls_coil.toml` check each coil cell (DRC, LVS, its extracted netlist, and its Q and inductance at 1.575 GHz from the coil bench at four corners), and the first carries the ld_turns fault, which draws Ld with three turns and must fail LVS. The faults that touch a drawing patch its layout script and rebuild the GDS, because every row simulates the extracted netlists.
 
 A row that is not met or not built, or a fault that is not caught, stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN while any such item fails. The locked Q row of ls_coil carries the reason that signoff asks of a bench without a supply (Ls runs from M1's source to VSS), so the coil bench judges it directly.
 

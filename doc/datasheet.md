@@ -91,7 +91,7 @@ The benches place a 150 fF pad and ESD load on the die side of RFIN and at RFOUT
 
 ## Results
 
-Each row of the specification is held at every sign-off corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, slow passives), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_cold (ff, 1.32 V, -40 C, fast passives). The table gives the worst figure over the four corners, or over 16 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-24 (`signoff run signoff/lna.toml`), the third run after the gain-step blocks were added, except the two schematic stability rows, which come from the schematic core with its estimated wire loads and the coils' substrate branches in the same run. The extracted rows simulate the netlist extracted from the drawn core (capacitance only) with the drawn coils' netlists attached. The lumped column is the rf_lumped bench of the same run, with the specification's lumped Q 5 Ls and Ld in place of the drawn coils.
+Each row of the specification is held at every sign-off corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, slow passives), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_cold (ff, 1.32 V, -40 C, fast passives). The table gives the worst figure over the four corners, or over 16 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-25 (`signoff run signoff/lna.toml`), after the hysteresis_tt row was added, except the two schematic stability rows, which come from the schematic core with its estimated wire loads and the coils' substrate branches in the same run. The extracted rows simulate the netlist extracted from the drawn core (capacitance only) with the drawn coils' netlists attached. The lumped column is the rf_lumped bench of the same run, with the specification's lumped Q 5 Ls and Ld in place of the drawn coils.
 
 | row | limit | worst, drawn coils | corner | worst, lumped coils | source |
 |---|---|---|---|---|---|
