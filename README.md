@@ -26,7 +26,7 @@ Datasheet of the kabel GPS L1 low-noise amplifier tells you how to use the ampli
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, after the hysteresis_tt row was added, before the commits that changed only the documents. `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml`, `signoff/ld_coil.toml` and `signoff/ls_coil.toml`, and in SIGNOFF OPEN for `signoff/lna.toml`: all 47 rows were met, four of the five planted faults were caught, and the swapped-divider fault, which the s21 row no longer catches, is the one listed miss in `signoff/pending` (Sign-off, below). The whole `.ci/run` took 23.4 minutes (1404 s) on 8 cores. The run before it on the same day, with the swapped-taps fault run against the hysteresis row at all four corners, took 31.3 minutes (1880 s): signoff ran that fault's four threshold benches two at a time after the rows, for 425 s.
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, after the hysteresis_tt row was added, before the commits that changed only the documents. `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml` and `signoff/ld_coil.toml`, each with its one planted fault caught, and for `signoff/ls_coil.toml`, and in SIGNOFF OPEN for `signoff/lna.toml`: all 47 rows were met, three of its four planted faults were caught, and the swapped-divider fault, which the s21 row no longer catches, is the one listed miss in `signoff/pending` (Sign-off, below). The whole `.ci/run` took 23.4 minutes (1404 s) on 8 cores. The run before it on the same day, with the swapped-taps fault run against the hysteresis row at all four corners, took 31.3 minutes (1880 s): signoff ran that fault's four threshold benches two at a time after the rows, for 425 s.
 
 | row | limit | drawn coils, worst | at | lumped coils, worst | at |
 |---|---|---|---|---|---|

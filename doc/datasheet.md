@@ -232,7 +232,7 @@ Each comparator is a PMOS preamp (gain near 12) ahead of a StrongARM latch turne
 
 ### Figures at tt
 
-The rows of the gain-step mode are held at every sign-off corner and the threshold rows also over 16 mismatch samples; the worst figures stand under Results. At tt (`signoff sim signoff/lna.toml BENCH --corner tt`, 2026-12-24, on the extracted core with the drawn coils):
+The rows of the gain-step mode are held at every sign-off corner and the threshold rows also over 16 mismatch samples; the worst figures stand under Results. At tt, from the tt runs of the CI run named under Results (2026-12-25, on the extracted core with the drawn coils):
 
 | figure | value | row limit | bench |
 |---|---|---|---|
@@ -245,13 +245,13 @@ The rows of the gain-step mode are held at every sign-off corner and the thresho
 | NF, low gain | 1.13 dB | at most 3.5 dB | rf_low |
 | GAIN_LOW and OVER samples, -40 dBm tone | 0 and 0 | 0 | function |
 | step time, -20 dBm tone to the switch gate at half supply | 156 ns | at most 500 ns | gain_step |
-| gain after the step less the low state's S21 | -0.03 dB | within 1 dB | gain_step |
+| gain after the step less the low state's S21 | -0.16 dB | within 1 dB | gain_step |
 | attack level at the input | -28.64 dBm | -34 to -24 dBm | threshold |
 | release level at the input | -33.03 dBm | | threshold |
 | hysteresis | 4.39 dB | 3 to 6 dB | threshold |
 | attack and hysteresis over 16 mismatch samples | -30.4 to -27.5 dBm, 3.26 to 5.64 dB | as above | threshold |
 
-The function bench ran 806 s, gain_step 1054 s, threshold 244 s and its 16 samples 896 s, with four to six runs side by side on 8 cores. The threshold bench reads the attack and release at the tank from a staircase and a slow ramp on the detectors and comparators alone, driven from a source with the tank's impedance, and refers them to the input with the amplifier's own AC transfer in each state from the same bench.
+In that run the function bench took 281 s at tt, gain_step 383 s, threshold 202 s and each of its 16 samples 193 to 238 s, with the benches of all corners side by side on 8 cores. The threshold bench reads the attack and release at the tank from a staircase and a slow ramp on the detectors and comparators alone, driven from a source with the tank's impedance, and refers them to the input with the amplifier's own AC transfer in each state from the same bench.
 
 ### Compression and device voltages
 
@@ -356,9 +356,9 @@ A two-tone run on the transistors is too long for CI, so `make two-tone` runs it
 
 Scratch copies of that run's netlist, with blocks left out and not part of the project, read the upper product at -30 dBm a tone at -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either (intercepts -4.31, -4.73 and +0.04 dBm; at -35 dBm -1.94, -1.10 and -0.42 dBm). Both blocks add third-order products and more: the off switch conducts on the two tones' common peaks, and the release tap, at 0.82 of the tank, drives its detector's source well past the level that it is sized for (Design failures, "Gain-step blocks adding third-order products"). The model holds neither block, so its IIP3 stands 4 to 8 dB above these transistors' intercepts in the high state. In automatic mode, two such tones (together -27 dBm) lie above the attack level and the gain steps down.
 
-The model's S21 at 1.575 GHz is 19.372 dB against the transistors' 19.366 dB, and its IIP3 reads 1.8 dB higher. The model carries M1's transfer curve to third order, with g2 and the current through Ls, but its capacitances and its body effect are linear. On the transistors, Cgs and gmb also follow the signal. Fits of the admittance at Vgs 25 mV either side of the operating point gave Cgs a slope of 1.1 per volt of its value and gmb a slope of 7.4 per volt (with the lumped coils, before they were drawn). Each term alone moved the model's IIP3 by about 1 dB, +1.0 dB for Cgs and -0.9 dB for gmb, and the two together by +5.7 dB. These runs used a copy of the model outside the bench and are not part of the project. Their third-order products partly cancel, so neither term alone accounts for the difference, and the model keeps the transfer curve alone.
+Before the gain-step blocks, the model's S21 at 1.575 GHz was 19.372 dB against the transistors' 19.366 dB, and its IIP3 read 1.8 dB higher. The model carries M1's transfer curve to third order, with g2 and the current through Ls, but its capacitances and its body effect are linear. On the transistors, Cgs and gmb also follow the signal. Fits of the admittance at Vgs 25 mV either side of the operating point gave Cgs a slope of 1.1 per volt of its value and gmb a slope of 7.4 per volt (with the lumped coils, before they were drawn). Each term alone moved the model's IIP3 by about 1 dB, +1.0 dB for Cgs and -0.9 dB for gmb, and the two together by +5.7 dB. These runs used a copy of the model outside the bench and are not part of the project. Their third-order products partly cancel, so neither term alone accounts for the difference, and the model keeps the transfer curve alone.
 
-Before the gain-step blocks, the model's figure stood about 2 dB above the transistors'. The least IIP3 of the model is +1.61 dBm over the crossings (ff_wcs_cold) and +1.58 dBm over the sign-off corners (ff_cold). If that offset held, the transistors could be expected near -0.5 dBm at worst. With the gain-step blocks, the least intercept of the transistor run at tt is -6.21 dBm (at -30 dBm a tone), still 5.8 dB above the limit of -12 dBm; the corners were not run with the blocks. The row is judged on the model, as the specification asks.
+Before the gain-step blocks, the model's figure stood about 2 dB above the transistors'. The least IIP3 of the model was then +1.61 dBm over the crossings (ff_wcs_cold) and +1.58 dBm over the sign-off corners (ff_cold); with Cd retuned for the blocks it is +1.31 dBm (ff_cold, the CI run named under Results). If that offset held, the transistors could be expected near -0.5 dBm at worst. With the gain-step blocks, the least intercept of the transistor run at tt is -6.21 dBm (at -30 dBm a tone), still 5.8 dB above the limit of -12 dBm; the corners were not run with the blocks. The row is judged on the model, as the specification asks.
 
 ## Coils
 

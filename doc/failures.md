@@ -144,7 +144,7 @@ With one gate node for both detectors and the reference, the static thresholds l
 
 The first ramp bench ran a 21 us ramp at 25 ps steps and took 19.5 minutes at tt. The detector lagged by about 160 ns (0.4 dB at 2.6 dB/us), because its 545 kohm load saw a 37 fF filter cap, 24 fF of rppd and the comparators' inputs. The added cap is gone. The bench now finds each threshold from a static staircase on the detector alone and then ramps slowly only 1 dB either side of it, at 52 ps steps.
 
-The threshold bench still took 218 to 234 s a corner and 212 to 278 s a mismatch sample in a full CI run of 1900 s, and its ramp deck took most of it (163 s of 199 s at tt, alone on the machine). Two cuts were tried on that ramp deck at tt, run outside signoff with the static levels of the tt run, four decks side by side. Relative tolerance 1e-3 instead of the configuration's 1e-4 took 85 s against 171 s, but the attack decision came one clock edge earlier (0.008 dB past the static level against 0.124 dB), so it was not taken. Slow windows of 0.5 dB either side of each static level, instead of 1 dB, took 110 s and chose the same edges (attack 0.127 dB and release 0.153 dB past the static levels, against 0.124 and 0.143 dB). The bench took them, and the next `.ci/run` (2026-12-25) lost two of the 16 mismatch samples: OVER came after the slow window, at 921.9 ns against its end at 910.5 ns (sample 5) and at 983.0 ns against 920.7 ns (sample 13), about 0.52 and 0.60 dB past the static level. The static level comes from the detectors against the reference, without the comparators, so each sample's comparator offset moves the crossing away from it; over the other 14 samples of that run the attack came 0.07 dB before to 0.41 dB past it, and the release 0.04 to 0.45 dB past it. The windows are 1 dB again, which held every sample of the run before, and the tt attack and release rows read the same edges with either width.
+The threshold bench still took 218 to 234 s a corner and 212 to 278 s a mismatch sample in a full CI run of 1900 s, and its ramp deck took most of it (163 s of 199 s at tt, alone on the machine). Two cuts were tried on that ramp deck at tt, run outside signoff with the static levels of the tt run, four decks side by side. Relative tolerance 1e-3 instead of the configuration's 1e-4 took 85 s against 171 s, but the attack decision came one clock edge earlier (0.008 dB past the static level against 0.124 dB), so it was not taken. Slow windows of 0.5 dB either side of each static level, instead of 1 dB, took 110 s and chose the same edges (attack 0.127 dB and release 0.153 dB past the static levels, against 0.124 and 0.143 dB). The bench took them, and the next `.ci/run` (2026-12-25) lost two of the 16 mismatch samples: OVER came after the slow window, at 921.9 ns against its end at 910.5 ns (sample 5) and at 983.0 ns against 920.7 ns (sample 13), about 0.52 and 0.60 dB past the static level. The static level comes from the detectors against the reference, without the comparators, so each sample's comparator offset moves the crossing away from it; over the other 14 samples of that run the attack came 0.07 dB before to 0.41 dB past it, and the release 0.04 to 0.45 dB past it. The windows are 1 dB again, which held every sample of the run before and of the two CI runs after, and the tt attack and release rows read the same edges with either width.
 
 ## Repeated times in the written waveforms
 
