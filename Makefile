@@ -14,7 +14,7 @@ RF_INPUTS := benches/rf.sp benches/rf_post.py benches/package.spice $(wildcard i
 	$(addprefix kabel/,__init__.py noise.py ports.py rf.py spice.py worst.py) \
 	$(CONFIG) signoff/lna.limits.toml build/gds/lna_core.gds build/coils/ld_coil.spice build/coils/ls_coil.spice
 
-.PHONY: all venv table test signoff model layout picture em two-tone crossings s2p plots noise-table clean FORCE
+.PHONY: all venv table test signoff model layout picture em two-tone two-tone-reference crossings s2p plots noise-table clean FORCE
 
 all: table
 
@@ -26,7 +26,7 @@ venv: .venv/stamp
 	touch $@
 
 # typical corner on transistors
-table: venv
+table: venv layout rtl
 	signoff sim $(CONFIG) rf --corner tt --samples 0
 	signoff sim $(CONFIG) rf_schematic --corner tt --samples 0
 	signoff sim $(CONFIG) function --corner tt --samples 0
@@ -76,12 +76,14 @@ build/coils/ld_coil.spice build/coils/ls_coil.spice: layout/coils.py layout/coil
 	$(PYTHON_EXE) layout/coils.py
 	$(PYTHON_EXE) layout/coil_netlist.py
 
-# transistor two-tone run outside CI
-# Three levels took 10 minutes on the extracted core at tt.
+# transistor two-tone run at tt, and its reference without the gain-step blocks
 two-tone: venv layout
 	signoff sim $(CONFIG) two_tone --corner tt --samples 0 --out build/two_tone
 
-build/two_tone/spec/two_tone/tt/post.log:
+two-tone-reference: venv layout
+	signoff sim $(CONFIG) two_tone_bare --corner tt --samples 0 --out build/two_tone_bare
+
+build/two_tone/spec/two_tone/tt/command.log:
 	$(MAKE) two-tone
 
 # model run at tt for the two-tone plot
@@ -144,7 +146,7 @@ s2p: $(RF_LOGS)
 	exit $$status
 
 # datasheet plots from the rf runs
-plots: $(RF_LOGS) build/model_runs/tt.log build/two_tone/spec/two_tone/tt/post.log
+plots: $(RF_LOGS) build/model_runs/tt.log build/two_tone/spec/two_tone/tt/command.log
 	@status=0; \
 	$(PYTHON) doc/plots.py $(RF_CORNERS) || status=1; \
 	$(RF_STATUS); \

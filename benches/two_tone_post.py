@@ -11,8 +11,8 @@ from kabel import MeasurementError
 from kabel import twotone
 from kabel.spice import read_wrdata
 
-# timing and tones of two_tone.sp
-LEVELS = 3
+# levels in dBm a tone, and the timing and tones of two_tone/level.sp
+LEVELS_DBM = (-45.0, -40.0, -35.0)
 WINDOW = (100e-9, 300e-9)
 F1 = 1.575e9
 F2 = 1.585e9
@@ -60,7 +60,7 @@ def level(path):
 def figures(folder):
     """Measure every level in `folder` and the intercept over them."""
     levels = []
-    for index in range(1, LEVELS + 1):
+    for index in range(1, len(LEVELS_DBM) + 1):
         levels.append(level(Path(folder) / f"two_tone_{index}.txt"))
         entry = levels[-1]
         report(f"level {index}: {entry['in_dbm']:.3f} dBm a tone in, "

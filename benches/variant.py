@@ -150,6 +150,33 @@ def amplifier_wrapper(run, cells):
     return path
 
 
+def bare_amplifier(run, cells):
+    """Write the amplifier without its gain-step blocks, for a reference run.
+
+    The switch, its driver, the detector and the comparators are left out with
+    their includes. Their ports on the lna subcircuit stay, joined to nothing
+    inside it, so a deck written for the whole amplifier runs unchanged.
+    """
+    blocks = {"gain_switch", "driver", "detector", "comparator"}
+    source = amplifier_wrapper(run, cells)
+    lines, dropped = [], set()
+    for line in source.read_text().splitlines():
+        words = line.split()
+        include = re.fullmatch(r"(?i)\.include\s+(\S+)\s*", line)
+        if include and Path(include.group(1)).stem.lower() in blocks:
+            continue
+        if words and words[0][0].upper() == "X" and words[-1].lower() in blocks:
+            dropped.add(words[-1].lower())
+            continue
+        lines.append(line)
+    if dropped != blocks:
+        raise MeasurementError(f"ip/lna.spice instances {sorted(dropped)} of the gain-step blocks "
+                               f"{sorted(blocks)}")
+    path = run / "lna_bare.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def controller_copy(run):
     """Copy the controller's subcircuit and its Icarus image into the run folder.
 

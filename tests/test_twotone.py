@@ -22,7 +22,7 @@ WINDOW = (5e-9, 205e-9)
 A1 = 10.0
 A3 = -40.0
 ANALYTIC_IIP3 = twotone.available_dbm(math.sqrt(4 / 3 * abs(A1 / A3)))
-LEVELS = (-40.0, -35.0, -30.0)
+LEVELS = (-45.0, -40.0, -35.0)
 
 
 def emf(dbm):
@@ -194,7 +194,7 @@ def test_sweeps_that_cant_be_fitted():
 # Two-tone bench post script
 
 def bench_levels(folder, levels=LEVELS):
-    """Write the two_tone_N.txt files of two_tone.sp with the cubic as the amplifier."""
+    """Write the two_tone_N.txt files of the level decks with the cubic as the amplifier."""
     time = np.arange(95e-9, 300e-9 + STEP / 2, STEP)
     for index, dbm in enumerate(levels, start=1):
         source = emf(dbm) * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))

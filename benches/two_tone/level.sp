@@ -1,6 +1,9 @@
-* LNA two-tone bench
-.include ../ip/lna.spice
-.include package.spice
+* LNA two tones at one level
+
+.include @HEADER@
+.include @NETLIST@
+.include @LNA@
+.include @PACKAGE@
 
 * select KLU
 * KLU ran a 30 ns stretch of this deck in half the time of Sparse 1.3 on the
@@ -13,16 +16,14 @@ Ibias vddb ibias 100u
 Ven en 0 {vdd}
 
 * apply the tones and load
-* Two equal tones of peak EMF {emf} in series behind 50 ohm. The control block
-* sets emf for each level, and two_tone_post.py reads each tone's level back
-* from v(emf).
-.param emf=2m
-Vtone1 tone 0 sin(0 {emf} 1.575g)
-Vtone2 emf tone sin(0 {emf} 1.585g)
+* Two equal tones of peak EMF @EMF@ V in series behind 50 ohm. The bench reads
+* each tone's level back from v(emf).
+Vtone1 tone 0 sin(0 @EMF@ 1.575g)
+Vtone2 emf tone sin(0 @EMF@ 1.585g)
 Rsource emf boardin 50
 Rload rfout 0 50
 
-* hold the clock and the gain state
+* hold the clock and the high gain state
 Vclk clk 0 0
 Vgain gain_low 0 0
 
@@ -36,21 +37,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* run each level
+* run the level
 * The operating point has EN high and both sines at zero, so only the tones'
 * own start has to settle before the 100 to 300 ns window. On the schematic at
 * -30 dBm, a 300 to 500 ns window read the same IIP3 within 0.01 dB. tmax 15 ps
 * is period/40 at 1.6 GHz, and halving it moved the -40 dBm level's IIP3 by
 * 0.06 dB. Samples before 95 ns are not written.
-set index = 1
-foreach level -40 -35 -30
-  let amplitude = sqrt(8 * 50 * 1e-3 * 10 ^ ($level / 10))
-  alterparam emf = $&amplitude
-  reset
-  tran 15p 300n 95n 15p
-  wrdata two_tone_{$index}.txt v(rfout) v(emf)
-  let next = $index + 1
-  set index = $&next
-end
+tran 15p 300n 95n 15p
+wrdata @NAME@.txt v(rfout) v(emf)
 .endc
 .end
