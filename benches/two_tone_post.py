@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kabel import MeasurementError
@@ -21,6 +23,14 @@ LOAD = 50.0
 # largest difference between the two tones' source levels
 TONE_AGREEMENT_DB = 0.01
 
+# least share of the window's time steps held at the deck's largest step
+# At tt 94% of the steps sat at tmax (15 ps) from -45 to -35 dBm. With reltol
+# 1e-5 only 5 to 11% did, and the products read about -81 dBm at both -45 and
+# -35 dBm a tone, 33 dB over the run at reltol 1e-4, with the fifth-order
+# products and a floor near -115 dBm between them: a step that follows the
+# two tones' beat puts spurs at the product frequencies.
+PINNED_STEPS = 0.8
+
 
 def report(message):
     print(f"two_tone_post: {message}", file=sys.stderr, flush=True)
@@ -36,6 +46,17 @@ def level(path):
     data = read_wrdata(path, ["v(rfout)", "v(emf)"])
     time = data["scale"]
     report(f"{path.name}: {time.size} time points, {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns")
+
+    # check that the steps stay at the largest one
+    steps = np.diff(time[(time >= WINDOW[0]) & (time <= WINDOW[1])])
+    if steps.size < 2:
+        raise MeasurementError(f"{path.name}: the window holds {steps.size + 1} time points")
+    pinned = float(np.mean(np.abs(steps - steps.max()) <= 1e-3 * steps.max()))
+    if pinned < PINNED_STEPS:
+        raise MeasurementError(
+            f"{path.name}: {pinned:.1%} of the time steps in the window are at the largest step "
+            f"({steps.max() * 1e12:.2f} ps), under {PINNED_STEPS:.0%}: the step control would put "
+            f"a spur floor at the product frequencies")
 
     # read each tone's EMF back from the source
     source = twotone.tone_amplitudes(time, data["v(emf)"], F1, F2, *WINDOW)

@@ -217,11 +217,16 @@ def test_post_script_figures(tmp_path, post_script):
     assert figures["level1_gain_db"] == pytest.approx(20 * math.log10(2 * A1), abs=0.01)
 
 
-@pytest.mark.parametrize("damage", ["level missing", "unequal tones"])
+@pytest.mark.parametrize("damage", ["level missing", "unequal tones", "steps not pinned"])
 def test_post_script_refuses(tmp_path, post_script, damage):
     bench_levels(tmp_path)
     if damage == "level missing":
         (tmp_path / "two_tone_3.txt").unlink()
+    elif damage == "steps not pinned":
+        # drop every third sample, so most steps are two thirds of the largest
+        text = (tmp_path / "two_tone_1.txt").read_text().splitlines()
+        rows = [text[0]] + [row for index, row in enumerate(text[1:]) if index % 3 != 1]
+        (tmp_path / "two_tone_1.txt").write_text("\n".join(rows) + "\n")
     else:
         text = (tmp_path / "two_tone_2.txt").read_text().splitlines()
         rows = [text[0]]
