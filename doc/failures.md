@@ -213,3 +213,9 @@ The off switch conducts on the tank's positive peaks once they pass about 0.3 V 
 ## Gain-step blocks adding third-order products
 
 `make two-tone` (tt, extracted core with the drawn coils, GAIN_LOW held low, 2026-12-25) refused its figure: the third-order products rose by 3.46 dB per dB over -40, -35 and -30 dBm a tone, and the upper product at -30 dBm read -58.41 dBm, against +0.07 dBm of intercept and a slope of 2.78 before the blocks were added. Scratch copies of the run's netlist at -30 dBm a tone read -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either, so each block adds its share. The cause in the switch is the one under "Off switch clipping the tank in the high state": the two tones' common peaks pass VDD + |Vt|. In the detector, the release tap carries 0.82 of the tank to the source of a weak-inversion PMOS, whose current rises exponentially with it, so at these levels the detector rectifies and draws pulses of current from the tank through its tap. Not fixed. The intercepts at each level (-3.86, -2.14 and -6.21 dBm) stay above the specification's -12 dBm, which is judged on the model. A lower release tap with a larger trip ratio, or a source resistor that degenerates the detector, and the off switch's drain held below VDD, are the things to try; each changes the tank's load, so Cd and the thresholds move with it.
+
+## Two-tone slope of the core alone
+
+The transistor two-tone over -40, -35 and -30 dBm a tone fitted an IM3 slope of 2.78 before the gain-step blocks, 0.08 inside the bench's 3 +- 0.3. `make two-tone-reference` (the amplifier without the gain-step blocks, tt, 2026-12-25) was run at five levels: the products read -130.52, -114.87, -99.59, -84.93 and -70.86 dBm at -50, -45, -40, -35 and -30 dBm a tone, so the slope is 3.13, 3.06, 2.93 and 2.81 between neighbouring levels. The higher levels carry fifth-order terms. The bench now runs -45, -40 and -35 dBm, where the same run fits 2.99.
+
+Before the levels were moved down, the floor there was checked on scratch copies of the -45 dBm deck. With one tone alone the output at the product frequencies read -158 to -160 dBm, 44 dB under the two-tone products. Halving tmax to 7.5 ps moved the products from -116.02 and -114.87 dBm to -117.82 and -114.08 dBm. Relative tolerance 1e-5 in place of 1e-4 gave -81.6 dBm at both product frequencies, and the same -80.8 dBm at -35 dBm a tone, with fifth-order products near -83 dBm and a floor near -115 dBm between them. At 1e-5 only 5 to 11% of the time steps in the window sat at tmax, against 94% at 1e-4, so a step that follows the two tones' beat puts spurs on the product frequencies. The post script now refuses a level with fewer than 80% of its steps at the deck's largest step.
