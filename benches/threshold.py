@@ -25,7 +25,7 @@ SOURCE = 50.0
 
 # detection blocks and the ports of their wrapper, as named in ip/lna.spice
 BLOCKS = ("detector", "comparator")
-PORTS = ("TANK", "CLK", "OVER", "UNDER", "IBIAS", "VDD", "VSS")
+PORTS = ("TANK", "CLK", "OVER", "UNDER", "GAIN_LOW", "IBIAS", "VDD", "VSS")
 
 # static run: envelope steps in dB of 1 V peak, each read over its last cycles
 STAIRS = np.arange(-38.0, -7.0, 2.0)
@@ -332,8 +332,10 @@ def ramp_run(run, common, lna, levels, vdd):
     points, up, top, down = ramp_envelope(levels["attack"][0], levels["release"][0])
     report(f"ramp: slow up {up[0] * 1e9:.0f} to {up[1] * 1e9:.0f} ns, "
            f"slow down {down[0] * 1e9:.0f} to {down[1] * 1e9:.0f} ns")
+    gain_low = f"0 0 {top[0]:.6e} 0 {top[0] + 1e-9:.6e} {vdd}"
     simulate(run, "ramp", fill("ramp.sp", {
-        **common, "DETECTION": detection, "ENVELOPE": pwl(points), "STOP": f"{points[-1][0]:.6e}"}))
+        **common, "DETECTION": detection, "ENVELOPE": pwl(points), "STOP": f"{points[-1][0]:.6e}",
+        "GAIN_LOW": gain_low}))
 
     # read the edges
     data = read_wrdata(run / "ramp.txt", ["v(tank)", "v(clk)", "v(over)", "v(under)"])
@@ -382,7 +384,8 @@ def main():
 
     # tap load
     log = simulate(run, "taps", fill("taps.sp", common))
-    taps = read_figures(log, ["tap_load_ff", "tap_conductance_us"])
+    taps = read_figures(log, ["tap_load_ff", "tap_conductance_us", "tap_load_low_ff",
+                              "tap_conductance_low_us"])
 
     # static and ramped levels
     levels = static_run(run, common)
@@ -396,6 +399,8 @@ def main():
     print(f"tank_step_db = {20 * math.log10(gains['high'] / gains['low']):.3f}")
     print(f"tap_load_ff = {taps['tap_load_ff']:.2f}")
     print(f"tap_conductance_us = {taps['tap_conductance_us']:.2f}")
+    print(f"tap_load_low_ff = {taps['tap_load_low_ff']:.2f}")
+    print(f"tap_conductance_low_us = {taps['tap_conductance_low_us']:.2f}")
     for name in ("attack", "release"):
         print(f"static_{name}_tank_mv = {1e3 * 10 ** (levels[name][1] / 20):.2f}")
         print(f"{name}_tank_mv = {ramp[name][0] * 1e3:.2f}")

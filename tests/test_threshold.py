@@ -227,8 +227,8 @@ def test_input_dbm_refuses_a_dead_transfer():
 def test_detection_block_copies_the_instances():
     lines = threshold.detection_block((CASES / "threshold_lna.spice").read_text())
     print("\n".join(lines))
-    assert lines[0] == ".subckt detection TANK CLK OVER UNDER IBIAS VDD VSS"
-    assert lines[1] == "Xdetector TANK ATTACK RELEASE REF IBIAS VDD VSS detector"
+    assert lines[0] == ".subckt detection TANK CLK OVER UNDER GAIN_LOW IBIAS VDD VSS"
+    assert lines[1] == "Xdetector TANK ATTACK RELEASE REF GAIN_LOW IBIAS VDD VSS detector"
     assert lines[2] == "Xover ATTACK REF CLK OVER IBIAS VDD VSS comparator"
     assert lines[3] == "Xunder REF RELEASE CLK UNDER IBIAS VDD VSS comparator"
     assert lines[4] == ".ends detection"

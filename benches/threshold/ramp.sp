@@ -25,7 +25,12 @@ Venvelope envelope 0 pwl(@ENVELOPE@)
 Bdrive drive 0 v = {vdd} + pow(10, v(envelope) / 20) * sin(2 * pi * 1.575e9 * time)
 Rtank drive tank 100
 
-Xdetection tank clk over under ibias vdd 0 detection
+* step the gain down at the top
+* GAIN_LOW rises as the top begins, as the controller would after two OVER
+* samples, so the attack is read in the high state and the release in the low.
+Vgain gain_low 0 pwl(@GAIN_LOW@)
+
+Xdetection tank clk over under gain_low ibias vdd 0 detection
 
 .control
 set num_threads=1

@@ -17,8 +17,13 @@ Venvelope envelope 0 pwl(@ENVELOPE@)
 Bdrive drive 0 v = {vdd} + pow(10, v(envelope) / 20) * sin(2 * pi * 1.575e9 * time)
 Rtank drive tank 100
 
+* hold the low state
+* The release detector is off in the high state, so both levels are read
+* in the low state. The attack detector does not see the state.
+Vgain gain_low 0 {vdd}
+
 * The detector comes first, so that it draws the same mismatch as in the ramp.
-Xdetector tank attack release ref ibias vdd 0 detector
+Xdetector tank attack release ref gain_low ibias vdd 0 detector
 
 .control
 set num_threads=1

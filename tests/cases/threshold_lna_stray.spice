@@ -10,7 +10,7 @@ Xdriver GAIN_LOW SWITCH VDD VSS driver
 Xswitch TANK SWITCH VDD VSS gain_switch
 
 * level detection
-Xdetector TANK ATTACK RELEASE REF IBIAS VDD VSS detector
+Xdetector TANK ATTACK RELEASE REF GAIN_LOW IBIAS VDD VSS detector
 Xover ATTACK REF CLK OVER IBIAS VDD VSS
 + comparator
 Xunder REF RELEASE CLK UNDER IBIAS VDD SWITCH comparator
