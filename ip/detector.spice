@@ -3,11 +3,11 @@
 .subckt detector TANK ATTACK RELEASE REF GAIN_LOW IBIAS VDD VSS
 
 * local supply
-* The tone reaches the on-die VDD through the bondwire (4 to 12 mV at the
-* attack level), while the taps divide TANK against VSS. Every detector
-* gate, source resistor and body returns to VDET, which 1 kohm and 6 pF
-* (17 ohm at 1.575 GHz) hold within 2% of that, so the detectors measure the
-* tank against VSS as RFOUT does. The drop is about 7 mV.
+* The tone reaches the on-die VDD through the bondwire (about 10 mV at the
+* attack level at tt), while the taps divide TANK against VSS. Every
+* detector gate, source resistor and body therefore returns to VDET, which
+* 1 kohm and 6 pF (17 ohm at 1.575 GHz) hold to under 1 mV of it, so the
+* detectors measure the tank against VSS as RFOUT does. The drop is 7 mV.
 XRsup VDD VDET VSS rppd w=1u l=3.8u
 XCsup VDET VSS cap_cmim w=63u l=63u
 
@@ -29,7 +29,7 @@ XCbias BIASN VDET cap_cmim w=20u l=20u
 
 * taps
 * Release 0.83 and attack 0.13 of the tank at tt. Each detector's gate also
-* follows part of its source, so the swings that count are 0.73 and 0.114,
+* follows part of its source, so the swings that count are 0.73 and 0.115,
 * 16.1 dB apart: the 12 dB step, 4 dB of hysteresis and 0.1 dB that centres
 * the spread of 16 mismatch samples in the hysteresis row. The attack node
 * has a shunt cap, so its total capacitance (about 205 fF with the
@@ -81,7 +81,8 @@ XRlb RELEASE VSS VSS rppd w=0.5u l=840u
 * gives no current. RELEASE then stays at VSS, which also keeps the UNDER
 * comparator's preamp still when a tone starts: its tail pulled REF up by
 * 35 mV once RELEASE rose. The pass device parts GB from BIASN, so the
-* pull-up takes nothing from the shared bias.
+* pull-up takes nothing from the shared bias. When the gain steps down, Cgb's
+* charge lifts BIASN by about 14 mV for some 150 ns, while only UNDER counts.
 XMpass BIASB HIGH BIASN VDET sg13_lv_pmos w=1u l=0.13u ng=1
 XMoff GB GAIN_LOW VDET VDET sg13_lv_pmos w=1u l=0.13u ng=1
 XMlow RB GAIN_LOW BIASN VDET sg13_lv_pmos w=1u l=0.13u ng=1

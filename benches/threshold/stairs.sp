@@ -19,7 +19,9 @@ Rtank drive tank 100
 
 * hold the low state
 * The release detector is off in the high state, so both levels are read
-* in the low state. The attack detector does not see the state.
+* in the low state. The attack detector sees the state only through its
+* supply, and its static level lies about 0.2 dB above the high state's,
+* well inside the ramp's slow window.
 Vgain gain_low 0 {vdd}
 
 * The detector comes first, so that it draws the same mismatch as in the ramp.

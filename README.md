@@ -17,8 +17,8 @@ kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive 
  gain-step blocks (schematic, beside the core)
  TANK --+-- gain_switch: 4.4 pF MIM (200 ohm rppd across) -- 6.5 ohm rppd -- PMOS 300 um -- VDD
         |                                                     gate <-- driver (3 inverters) <-- GAIN_LOW
-        +-- attack tap (0.128) -- detector --> ATTACK --> comparator --> OVER  --+
-        +-- release tap (0.82) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
+        +-- attack tap (0.13) --- detector --> ATTACK --> comparator --> OVER  --+
+        +-- release tap (0.83) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
                                   replica ---> REF (both comparators)            CLK, EN, MODE[1:0], DWELL[1:0]
 ```
 

@@ -213,3 +213,17 @@ The off switch conducts on the tank's positive peaks once they pass about 0.3 V 
 ## Gain-step blocks adding third-order products
 
 `make two-tone` (tt, extracted core with the drawn coils, GAIN_LOW held low, 2026-12-25) refused its figure: the third-order products rose by 3.46 dB per dB over -40, -35 and -30 dBm a tone, and the upper product at -30 dBm read -58.41 dBm, against +0.07 dBm of intercept and a slope of 2.78 before the blocks were added. Scratch copies of the run's netlist at -30 dBm a tone read -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either, so each block adds its share. The cause in the switch is the one under "Off switch clipping the tank in the high state": the two tones' common peaks pass VDD + |Vt|. In the detector, the release tap carries 0.82 of the tank to the source of a weak-inversion PMOS, whose current rises exponentially with it, so at these levels the detector rectifies and draws pulses of current from the tank through its tap. Not fixed. The intercepts at each level (-3.86, -2.14 and -6.21 dBm) stay above the specification's -12 dBm, which is judged on the model. A lower release tap with a larger trip ratio, or a source resistor that degenerates the detector, and the off switch's drain held below VDD, are the things to try; each changes the tank's load, so Cd and the thresholds move with it.
+
+## Early step in the whole amplifier
+
+In a scratch copy of the gain_step deck at tt (2026-12-25, the whole amplifier with the package and the controller acting, the first-cut detector), a -30.64 dBm tone from 400 ns gave OVER from the edge near 690 ns with 164 mV at the tank, where the threshold bench reads the attack at 207.7 mV. Two causes were found. The on-die VDD carried 8.3 mV of the tone, and the detectors' gates, filtered to VDD, followed it (8.1 mV on the reference's gate), while the taps divide TANK against VSS. And REF rose from 284 to 319 mV in the clock period after the tone started and took some 200 ns to return. A scratch deck of the detector and comparators alone (tt, ideal supply, a 200 mV tone at the tank from 600 ns) showed the same rise of 38 mV, and with the UNDER comparator left out REF fell by 4 mV instead, while BIASN moved by 1.3 mV. RELEASE, driven past 1 V by the 0.82 tap in the high state, had swung the UNDER comparator's preamp, and its tail pulled REF, which both comparators share.
+
+The detectors, their bias diode, gate caps, source resistors and bodies now run from VDET, 1 kohm and 6 pF from VDD, and the release detector is off in the high state, so RELEASE stays at VSS there. The threshold bench then reads the attack at -28.69 dBm at tt (`signoff sim signoff/lna.toml threshold --corner tt`, 2026-12-25). In the same gain_step copy, a tone 1 dB under it (-29.69 dBm, 183 mV at the tank) gave no OVER up to 800 ns, with ATTACK settled 6.0 mV under REF. VDET carried 0.6 mV of the tone against 9.6 mV on VDD, and REF stayed within 1 mV when the tone started. At ss_cold the threshold bench reads the attack at -31.14 dBm (the same command with `--corner ss_cold`), and a -32.14 dBm tone (138 mV at the tank) gave no OVER either, with ATTACK 4.9 mV under REF.
+
+## Release switch loading the tank
+
+The first fix tried for the release detector's products tied its source SB to VDD in the high state through a 30 um sg13_lv_pmos, with Cb grown to 0.30 pF so that the release ratio stayed 0.82 against the switch's 18 fF off, and the same device held off on the attack node. SB then followed 0.19 of the tank at tt and 0.30 at ss_hot, but the switch and Cb sat across the tank in the high state as 683 uS and 348 fF at tt, 1089 uS at ss_hot and 388 uS at ff_cold (AC on the detector alone with the tank held by an ideal source, scratch decks, 2026-12-25). Against the tank's own 100 ohm that is 4 to 11% more loss in the high state alone, so the step would spread over the corners by about 0.5 dB more (estimated, not simulated). The switch was dropped, and the release detector is turned off in the high state instead.
+
+## Release detector cut off by its gate alone
+
+With only its gate pulled to VDET in the high state, the release detector sat 0.3 V further off than its bias, but the two tones' common peak at SB reaches 0.32 V at -30 dBm a tone, so it still conducted at each peak. Driven alone by two tones of 0.18 V from an ideal source, it returned 1.29 uA at 1.595 GHz, and a scratch copy of the two_tone deck at -30 dBm a tone (tt, extracted core and drawn coils, no gain switch, GAIN_LOW held low, 2026-12-25) read the upper product at -67.64 dBm, against -70.86 dBm with neither the detectors nor the comparators. Its source resistor now also goes to BIASN in the high state, which holds it 0.6 V off its bias, and the same deck reads -71.01 dBm with the tones at -10.77 dBm (-10.78 dBm without), within 0.15 dB of the copy without them.
