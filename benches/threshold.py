@@ -332,7 +332,7 @@ def ramp_run(run, common, lna, levels, vdd):
     points, up, top, down = ramp_envelope(levels["attack"][0], levels["release"][0])
     report(f"ramp: slow up {up[0] * 1e9:.0f} to {up[1] * 1e9:.0f} ns, "
            f"slow down {down[0] * 1e9:.0f} to {down[1] * 1e9:.0f} ns")
-    gain_low = f"0 0 {top[0]:.6e} 0 {top[0] + 1e-9:.6e} {vdd}"
+    gain_low = f"0 0 {up[1]:.6e} 0 {up[1] + 1e-9:.6e} {vdd}"
     simulate(run, "ramp", fill("ramp.sp", {
         **common, "DETECTION": detection, "ENVELOPE": pwl(points), "STOP": f"{points[-1][0]:.6e}",
         "GAIN_LOW": gain_low}))

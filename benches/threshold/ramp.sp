@@ -25,9 +25,11 @@ Venvelope envelope 0 pwl(@ENVELOPE@)
 Bdrive drive 0 v = {vdd} + pow(10, v(envelope) / 20) * sin(2 * pi * 1.575e9 * time)
 Rtank drive tank 100
 
-* step the gain down at the top
-* GAIN_LOW rises as the top begins, as the controller would after two OVER
-* samples, so the attack is read in the high state and the release in the low.
+* step the gain down after the attack
+* GAIN_LOW rises at the end of the slow window going up, about where the
+* controller would after two OVER samples, so the attack is read in the high
+* state and the release in the low. The release detector is off until then
+* and needs some 200 ns to settle, so a later step left too little of the top.
 Vgain gain_low 0 pwl(@GAIN_LOW@)
 
 Xdetection tank clk over under gain_low ibias vdd 0 detection

@@ -227,3 +227,7 @@ The first fix tried for the release detector's products tied its source SB to VD
 ## Release detector cut off by its gate alone
 
 With only its gate pulled to VDET in the high state, the release detector sat 0.3 V further off than its bias, but the two tones' common peak at SB reaches 0.32 V at -30 dBm a tone, so it still conducted at each peak. Driven alone by two tones of 0.18 V from an ideal source, it returned 1.29 uA at 1.595 GHz, and a scratch copy of the two_tone deck at -30 dBm a tone (tt, extracted core and drawn coils, no gain switch, GAIN_LOW held low, 2026-12-25) read the upper product at -67.64 dBm, against -70.86 dBm with neither the detectors nor the comparators. Its source resistor now also goes to BIASN in the high state, which holds it 0.6 V off its bias, and the same deck reads -71.01 dBm with the tones at -10.77 dBm (-10.78 dBm without), within 0.15 dB of the copy without them.
+
+## Swapped-taps fault stopped the bench again
+
+With the release detector off in the high state, the threshold bench first raised GAIN_LOW as the top of its ramp began. With the taps swapped (`tests/faults/swapped_taps.patch` on a copy of the project, `signoff sim signoff/lna.toml threshold --corner tt`, 2026-12-25), the release detector then sat only 3 dB above its level at the top and had not settled after its turn-on when the second half of the top was read, so the bench stopped with "OVER must be high and UNDER low at the top of the ramp" in place of a negative hysteresis. Turning on lifts BIASN by about 14 mV, and the bias and REF take some 150 ns to recover (detector and comparators alone at tt, scratch deck). GAIN_LOW now rises at the end of the slow window going up, and the patched copy reads a hysteresis of -28.03 dB at tt (same command), which fails the hysteresis_tt row.
