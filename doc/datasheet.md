@@ -37,7 +37,7 @@ The kit's RF model (rfmode=1) gives each finger of W = 2.5 um and L = 0.13 um a 
 
 ### Tank and divider
 
-Ld (6.0 nH, drawn) has a series Q of 6.3 to 9.0 over the corners, so its parallel loss resistance moves from about 370 to 540 ohm. Rtank (1.06 kohm of rppd from TANK to VDD) sets the tank's loss in parallel with it, so the gain depends less on the coil's Q, S12 keeps its margin where the Q is highest, and K stays above 1 out to 20 GHz. The tank sits at VDD through Ld, so Rtank carries no DC. Cd (0.23 pF), the divider, M2's drain capacitance, the off gain switch (175 fF) and the detector taps (about 60 fF) tune the tank to the band. C1 (1.54 pF) from TANK to RFOUT and C2 (0.49 pF) with the 150 fF pad from RFOUT to VSS transform the 50 ohm load up to about 190 ohm at the tank, near the tank's own loss with Ld, Rtank and the cascode's output, so RFOUT is matched as well. Rbleed (10 kohm) holds RFOUT at VSS for DC. The cascode's gate sits on 14.7 pF (Ccg) fed from VDD through 2 kohm, so M2 is a clean common-gate stage, and S12 stays below -32 dB.
+Ld (6.0 nH, drawn) has a series Q of 6.3 to 9.0 over the corners, so its parallel loss resistance moves from about 370 to 540 ohm. Rtank (1.06 kohm of rppd from TANK to VDD) sets the tank's loss in parallel with it, so the gain depends less on the coil's Q, S12 keeps its margin where the Q is highest, and K stays above 1 out to 20 GHz. The tank sits at VDD through Ld, so Rtank carries no DC. Cd (0.23 pF), the divider, M2's drain capacitance, the off gain switch (175 fF) and the detector taps (45 fF in the high state at tt) tune the tank to the band. C1 (1.54 pF) from TANK to RFOUT and C2 (0.49 pF) with the 150 fF pad from RFOUT to VSS transform the 50 ohm load up to about 190 ohm at the tank, near the tank's own loss with Ld, Rtank and the cascode's output, so RFOUT is matched as well. Rbleed (10 kohm) holds RFOUT at VSS for DC. The cascode's gate sits on 14.7 pF (Ccg) fed from VDD through 2 kohm, so M2 is a clean common-gate stage, and S12 stays below -32 dB.
 
 ### Bias and enable
 
@@ -356,7 +356,7 @@ A two-tone run on the transistors is too long for CI, so `make two-tone` runs it
 | -35 dBm | -15.77 dBm | -81.50 dBm | -86.23 dBm | -2.14 dBm |
 | -30 dBm | -10.82 dBm | -63.69 dBm | -58.41 dBm | -6.21 dBm |
 
-Scratch copies of that run's netlist, with blocks left out and not part of the project, read the upper product at -30 dBm a tone at -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either (intercepts -4.31, -4.73 and +0.04 dBm; at -35 dBm -1.94, -1.10 and -0.42 dBm). Both blocks add third-order products and more: the off switch conducts on the two tones' common peaks, and the release tap, at 0.82 of the tank, drives its detector's source well past the level that it is sized for (Design failures, "Gain-step blocks adding third-order products"). The model holds neither block, so its IIP3 stands 4 to 8 dB above these transistors' intercepts in the high state. In automatic mode, two such tones (together -27 dBm) lie above the attack level and the gain steps down.
+Scratch copies of that run's netlist, with blocks left out and not part of the project, read the upper product at -30 dBm a tone at -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either (intercepts -4.31, -4.73 and +0.04 dBm; at -35 dBm -1.94, -1.10 and -0.42 dBm). Both blocks add third-order products and more: the off switch conducts on the two tones' common peaks, and the release tap, at 0.82 of the tank, drives its detector's source well past the level that it is sized for (Design failures, "Gain-step blocks adding third-order products"). The model holds neither block, so its IIP3 stands 4 to 8 dB above these transistors' intercepts in the high state. In automatic mode, two such tones (together -27 dBm) lie above the attack level and the gain steps down. The release detector has since been turned off in the high state. A scratch copy of the deck at -30 dBm a tone without the switch then read the upper product at -71.01 dBm with the detectors and comparators and -70.86 dBm without them (Design failures, "Release detector cut off by its gate alone"); `make two-tone` has not been run again.
 
 Before the gain-step blocks, the model's S21 at 1.575 GHz was 19.372 dB against the transistors' 19.366 dB, and its IIP3 read 1.8 dB higher. The model carries M1's transfer curve to third order, with g2 and the current through Ls, but its capacitances and its body effect are linear. On the transistors, Cgs and gmb also follow the signal. Fits of the admittance at Vgs 25 mV either side of the operating point gave Cgs a slope of 1.1 per volt of its value and gmb a slope of 7.4 per volt (with the lumped coils, before they were drawn). Each term alone moved the model's IIP3 by about 1 dB, +1.0 dB for Cgs and -0.9 dB for gmb, and the two together by +5.7 dB. These runs used a copy of the model outside the bench and are not part of the project. Their third-order products partly cancel, so neither term alone accounts for the difference, and the model keeps the transfer curve alone.
 

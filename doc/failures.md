@@ -212,7 +212,7 @@ The off switch conducts on the tank's positive peaks once they pass about 0.3 V 
 
 ## Gain-step blocks adding third-order products
 
-`make two-tone` (tt, extracted core with the drawn coils, GAIN_LOW held low, 2026-12-25) refused its figure: the third-order products rose by 3.46 dB per dB over -40, -35 and -30 dBm a tone, and the upper product at -30 dBm read -58.41 dBm, against +0.07 dBm of intercept and a slope of 2.78 before the blocks were added. Scratch copies of the run's netlist at -30 dBm a tone read -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either, so each block adds its share. The cause in the switch is the one under "Off switch clipping the tank in the high state": the two tones' common peaks pass VDD + |Vt|. In the detector, the release tap carries 0.82 of the tank to the source of a weak-inversion PMOS, whose current rises exponentially with it, so at these levels the detector rectifies and draws pulses of current from the tank through its tap. Not fixed. The intercepts at each level (-3.86, -2.14 and -6.21 dBm) stay above the specification's -12 dBm, which is judged on the model. A lower release tap with a larger trip ratio, or a source resistor that degenerates the detector, and the off switch's drain held below VDD, are the things to try; each changes the tank's load, so Cd and the thresholds move with it.
+`make two-tone` (tt, extracted core with the drawn coils, GAIN_LOW held low, 2026-12-25) refused its figure: the third-order products rose by 3.46 dB per dB over -40, -35 and -30 dBm a tone, and the upper product at -30 dBm read -58.41 dBm, against +0.07 dBm of intercept and a slope of 2.78 before the blocks were added. Scratch copies of the run's netlist at -30 dBm a tone read -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either, so each block adds its share. The cause in the switch is the one under "Off switch clipping the tank in the high state": the two tones' common peaks pass VDD + |Vt|. In the detector, the release tap carries 0.82 of the tank to the source of a weak-inversion PMOS, whose current rises exponentially with it, so at these levels the detector rectifies and draws pulses of current from the tank through its tap. Not fixed. The intercepts at each level (-3.86, -2.14 and -6.21 dBm) stay above the specification's -12 dBm, which is judged on the model. A lower release tap with a larger trip ratio, or a source resistor that degenerates the detector, and the off switch's drain held below VDD, are the things to try; each changes the tank's load, so Cd and the thresholds move with it. The detector's share has since been removed by turning the release detector off in the high state (Release detector cut off by its gate alone).
 
 ## Early step in the whole amplifier
 
