@@ -49,7 +49,12 @@ WINDOW = 1.0
 BELOW = 3.0
 ABOVE = 3.0
 SETTLE = 100e-9
-TOP = 4
+
+# clock periods at the top, of which the second half is read
+# The release detector turns on as the slow window going up ends, and its
+# gate's charge disturbs the shared bias for some 250 ns. With four periods
+# one mismatch sample read OVER low at the top (tt sample 4, 2026-12-25).
+TOP = 8
 
 # The crossing must come this many edges into its slow window, after the
 # detector has caught up with the fast part.

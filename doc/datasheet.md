@@ -222,9 +222,9 @@ The shunt is a 4.4 pF cap_cmim (23 ohm at 1.575 GHz) in series with 6.5 ohm of r
 
 ### Detectors and comparators
 
-Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.13 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.83) over the cap corners. Each gate follows part of its source, so the swings that count are 0.115 and 0.73 of the tank, 16.1 dB apart at tt. The hysteresis is that ratio less the tank's step, about 16.1 - 12.2 = 3.9 dB; the threshold bench reads 4.32 dB at tt and 4.03 dB at ss_cold. The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
+Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.13 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.83) over the cap corners. Each gate follows part of its source, so the swings that count are 0.115 and 0.73 of the tank, 16.1 dB apart at tt. The hysteresis is that ratio less the tank's step, about 16.1 - 12.2 = 3.9 dB; the threshold bench reads 4.32 dB at tt, 4.58 dB at ss_hot, 4.03 dB at ss_cold and 4.59 dB at ff_cold. The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
 
-The detectors, their bias diode and their gate caps run from their own supply node, VDET, which 1 kohm of rppd and 6 pF of cap_cmim take from VDD. The tone reaches the on-die VDD through the bondwire (about 10 mV at the attack level at tt), and the taps divide TANK against VSS, so detectors referred to VDD read the tank some 2 dB high. VDET carries under 1 mV of it, and the threshold bench, which drives the detection from an ideal supply, then reads the attack level of the whole amplifier. In the high state the release detector is never read and is turned off: its gate goes to VDET and its source resistor to BIASN, 0.6 V past its bias. Biased, it rectified the 0.83 of the tank on its source and added the high state's third-order products; off, it adds none that the two_tone deck can see at -30 dBm a tone. RELEASE then sits at VSS, which keeps the UNDER comparator from pulling REF when a tone starts. When GAIN_LOW rises, the charge of the release detector's gate cap lifts BIASN by about 14 mV, and the bias and REF settle again within about 150 ns. UNDER can be read for one or two edges while RELEASE rises, which only starts a dwell that the next edge without UNDER restarts. The taps load the tank with 45 fF and 46 uS at 1.575 GHz in the high state and 63 fF and 58 uS in the low state (tt).
+The detectors, their bias diode and their gate caps run from their own supply node, VDET, which 1 kohm of rppd and 6 pF of cap_cmim take from VDD. The tone reaches the on-die VDD through the bondwire (about 10 mV at the attack level at tt), and the taps divide TANK against VSS, so detectors referred to VDD read the tank some 2 dB high. VDET carries under 1 mV of it, and a tone 1 dB under the threshold bench's attack level, which the bench finds on the detection alone from an ideal supply, leaves the whole amplifier in the high state at tt and ss_cold (a scratch copy of the gain_step deck). In the high state the release detector is never read and is turned off: its gate goes to VDET and its source resistor to BIASN, 0.6 V past its bias. Biased, it rectified the 0.83 of the tank on its source and added the high state's third-order products; off, it adds none that the two_tone deck can see at -30 dBm a tone. RELEASE then sits at VSS, which keeps the UNDER comparator from pulling REF when a tone starts. When GAIN_LOW rises, the charge of the release detector's gate cap lifts BIASN by about 14 mV, and ATTACK less REF recovers within about 300 ns, while only UNDER counts. UNDER can be read for one or two edges while RELEASE rises, which only starts a dwell that the next edge without UNDER restarts. The taps load the tank with 45 fF and 46 uS at 1.575 GHz in the high state and 63 fF and 58 uS in the low state (tt).
 
 Each comparator is a PMOS preamp (gain near 12) ahead of a StrongARM latch turned over for the low input level, with a NOR latch that holds the decision. It decides on CLK's falling edge, so the decision is settled at the rising edge, half a period later, where the controller samples it. About 8 mV of the latch's kickback still reaches each comparator input at a clock edge and decays within 30 ns; it reads as an offset of about 0.1 dB (Design failures, "Comparator kickback").
 

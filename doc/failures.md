@@ -231,3 +231,7 @@ With only its gate pulled to VDET in the high state, the release detector sat 0.
 ## Swapped-taps fault stopped the bench again
 
 With the release detector off in the high state, the threshold bench first raised GAIN_LOW as the top of its ramp began. With the taps swapped (`tests/faults/swapped_taps.patch` on a copy of the project, `signoff sim signoff/lna.toml threshold --corner tt`, 2026-12-25), the release detector then sat only 3 dB above its level at the top and had not settled after its turn-on when the second half of the top was read, so the bench stopped with "OVER must be high and UNDER low at the top of the ramp" in place of a negative hysteresis. Turning on lifts BIASN by about 14 mV, and the bias and REF take some 150 ns to recover (detector and comparators alone at tt, scratch deck). GAIN_LOW now rises at the end of the slow window going up, and the patched copy reads a hysteresis of -28.03 dB at tt (same command), which fails the hysteresis_tt row.
+
+## OVER low at the top in one mismatch sample
+
+Eight mismatch samples of the threshold bench at tt (`signoff sim signoff/lna.toml threshold --corner tt --samples 8 -j 2`, 2026-12-25) read the attack at -29.54 to -27.89 dBm and the hysteresis at 3.74 to 5.41 dB, but sample 4 stopped with "OVER must be high and UNDER low at the top of the ramp". When the release detector turns on, the charge of its gate cap lifts BIASN, and REF, with the shorter time constant, recovers ahead of ATTACK and overshoots, so ATTACK less REF lies some 10 mV low for 200 to 300 ns (detector and comparators alone at tt, scratch deck). Sample 4 read OVER low at two edges there, 120 and 180 ns after GAIN_LOW rose. In the amplifier OVER is not read once the gain has stepped, so the bench now holds the top for eight clock periods in place of four and reads its second half after the disturbance.
