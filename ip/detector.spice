@@ -82,7 +82,8 @@ XRlb RELEASE VSS VSS rppd w=0.5u l=840u
 * comparator's preamp still when a tone starts: its tail pulled REF up by
 * 35 mV once RELEASE rose. The pass device parts GB from BIASN, so the
 * pull-up takes nothing from the shared bias. When the gain steps down, Cgb's
-* charge lifts BIASN by about 14 mV for some 150 ns, while only UNDER counts.
+* charge lifts BIASN by about 14 mV, and ATTACK less REF takes some 300 ns
+* to recover, while only UNDER counts.
 XMpass BIASB HIGH BIASN VDET sg13_lv_pmos w=1u l=0.13u ng=1
 XMoff GB GAIN_LOW VDET VDET sg13_lv_pmos w=1u l=0.13u ng=1
 XMlow RB GAIN_LOW BIASN VDET sg13_lv_pmos w=1u l=0.13u ng=1
