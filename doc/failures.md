@@ -234,4 +234,4 @@ With the release detector off in the high state, the threshold bench first raise
 
 ## OVER low at the top in one mismatch sample
 
-Eight mismatch samples of the threshold bench at tt (`signoff sim signoff/lna.toml threshold --corner tt --samples 8 -j 2`, 2026-12-25) read the attack at -29.54 to -27.89 dBm and the hysteresis at 3.74 to 5.41 dB, but sample 4 stopped with "OVER must be high and UNDER low at the top of the ramp". When the release detector turns on, the charge of its gate cap lifts BIASN, and REF, with the shorter time constant, recovers ahead of ATTACK and overshoots, so ATTACK less REF lies some 10 mV low for 200 to 300 ns (detector and comparators alone at tt, scratch deck). Sample 4 read OVER low at two edges there, 120 and 180 ns after GAIN_LOW rose. In the amplifier OVER is not read once the gain has stepped, so the bench now holds the top for eight clock periods in place of four and reads its second half after the disturbance.
+Eight mismatch samples of the threshold bench at tt (`signoff sim signoff/lna.toml threshold --corner tt --samples 8 -j 2`, 2026-12-25) read the attack at -29.54 to -27.89 dBm and the hysteresis at 3.74 to 5.41 dB, but sample 4 stopped with "OVER must be high and UNDER low at the top of the ramp". When the release detector turns on, the charge of its gate cap lifts BIASN, and REF, with the shorter time constant, recovers ahead of ATTACK and overshoots, so ATTACK less REF lies some 10 mV low for 200 to 300 ns (detector and comparators alone at tt, scratch deck). Sample 4 read OVER low at two edges there, 120 and 180 ns after GAIN_LOW rose. In the amplifier OVER is not read once the gain has stepped, so the bench now holds the top for eight clock periods in place of four and reads its second half after the disturbance. With eight, sample 4 reads the attack at -28.80 dBm and the hysteresis at 4.09 dB, and samples 1 to 3 and the nominal read as before within 0.01 dB (the same command with `--samples 4`).
