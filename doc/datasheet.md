@@ -37,7 +37,7 @@ The kit's RF model (rfmode=1) gives each finger of W = 2.5 um and L = 0.13 um a 
 
 ### Tank and divider
 
-Ld (6.0 nH, drawn) has a series Q of 6.3 to 9.0 over the corners, so its parallel loss resistance moves from about 370 to 540 ohm. Rtank (1.06 kohm of rppd from TANK to VDD) sets the tank's loss in parallel with it, so the gain depends less on the coil's Q, S12 keeps its margin where the Q is highest, and K stays above 1 out to 20 GHz. The tank sits at VDD through Ld, so Rtank carries no DC. Cd (0.23 pF), the divider, M2's drain capacitance, the off gain switch (175 fF) and the detector taps (about 60 fF) tune the tank to the band. C1 (1.54 pF) from TANK to RFOUT and C2 (0.49 pF) with the 150 fF pad from RFOUT to VSS transform the 50 ohm load up to about 190 ohm at the tank, near the tank's own loss with Ld, Rtank and the cascode's output, so RFOUT is matched as well. Rbleed (10 kohm) holds RFOUT at VSS for DC. The cascode's gate sits on 14.7 pF (Ccg) fed from VDD through 2 kohm, so M2 is a clean common-gate stage, and S12 stays below -32 dB.
+Ld (6.0 nH, drawn) has a series Q of 6.3 to 9.0 over the corners, so its parallel loss resistance moves from about 370 to 540 ohm. Rtank (1.06 kohm of rppd from TANK to VDD) sets the tank's loss in parallel with it, so the gain depends less on the coil's Q, S12 keeps its margin where the Q is highest, and K stays above 1 out to 20 GHz. The tank sits at VDD through Ld, so Rtank carries no DC. Cd (0.23 pF), the divider, M2's drain capacitance, the off gain switch (175 fF) and the detector taps (45 fF in the high state at tt) tune the tank to the band. C1 (1.54 pF) from TANK to RFOUT and C2 (0.49 pF) with the 150 fF pad from RFOUT to VSS transform the 50 ohm load up to about 190 ohm at the tank, near the tank's own loss with Ld, Rtank and the cascode's output, so RFOUT is matched as well. Rbleed (10 kohm) holds RFOUT at VSS for DC. The cascode's gate sits on 14.7 pF (Ccg) fed from VDD through 2 kohm, so M2 is a clean common-gate stage, and S12 stays below -32 dB.
 
 ### Bias and enable
 
@@ -211,8 +211,8 @@ For strong signals the amplifier steps its gain down by about 12 dB, which keeps
 ```
  TANK --+-- gain_switch: 4.4 pF MIM (200 ohm rppd across) -- 6.5 ohm rppd -- PMOS 300 um -- VDD
         |                                                     gate <-- driver (3 inverters) <-- GAIN_LOW
-        +-- attack tap (0.128) -- detector --> ATTACK --> comparator --> OVER  --+
-        +-- release tap (0.82) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
+        +-- attack tap (0.13) --- detector --> ATTACK --> comparator --> OVER  --+
+        +-- release tap (0.83) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
                                   replica ---> REF (both comparators)            CLK, EN, MODE[1:0], DWELL[1:0]
 ```
 
@@ -222,7 +222,9 @@ The shunt is a 4.4 pF cap_cmim (23 ohm at 1.575 GHz) in series with 6.5 ohm of r
 
 ### Detectors and comparators
 
-Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.128 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.82) over the cap corners. The hysteresis is the tap ratio less the tank's step, about 16.2 - 12.1 = 4.1 dB; the threshold bench reads 4.39 dB at tt. The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
+Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.13 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.83) over the cap corners. Each gate follows part of its source, so the swings that count are 0.115 and 0.73 of the tank, 16.1 dB apart at tt. The hysteresis is that ratio less the tank's step, about 16.1 - 12.2 = 3.9 dB; the threshold bench reads 4.32 dB at tt, 4.58 dB at ss_hot, 4.03 dB at ss_cold and 4.59 dB at ff_cold. The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
+
+The detectors, their bias diode and their gate caps run from their own supply node, VDET, which 1 kohm of rppd and 6 pF of cap_cmim take from VDD. The tone reaches the on-die VDD through the bondwire (about 10 mV at the attack level at tt), and the taps divide TANK against VSS, so detectors referred to VDD read the tank some 2 dB high. VDET carries under 1 mV of it, and a tone 1 dB under the threshold bench's attack level, which the bench finds on the detection alone from an ideal supply, leaves the whole amplifier in the high state at tt and ss_cold (a scratch copy of the gain_step deck). In the high state the release detector is never read and is turned off: its gate goes to VDET and its source resistor to BIASN, 0.6 V past its bias. Biased, it rectified the 0.83 of the tank on its source and added the high state's third-order products; off, it adds none that the two_tone deck can see at -30 dBm a tone. RELEASE then sits at VSS, which keeps the UNDER comparator from pulling REF when a tone starts. When GAIN_LOW rises, the charge of the release detector's gate cap lifts BIASN by about 14 mV, and ATTACK less REF recovers within about 300 ns, while only UNDER counts. UNDER can be read for one or two edges while RELEASE rises, which only starts a dwell that the next edge without UNDER restarts. The taps load the tank with 45 fF and 46 uS at 1.575 GHz in the high state and 63 fF and 58 uS in the low state (tt).
 
 Each comparator is a PMOS preamp (gain near 12) ahead of a StrongARM latch turned over for the low input level, with a NOR latch that holds the decision. It decides on CLK's falling edge, so the decision is settled at the rising edge, half a period later, where the controller samples it. About 8 mV of the latch's kickback still reaches each comparator input at a clock edge and decays within 30 ns; it reads as an offset of about 0.1 dB (Design failures, "Comparator kickback").
 
@@ -354,7 +356,7 @@ A two-tone run on the transistors is too long for CI, so `make two-tone` runs it
 | -35 dBm | -15.77 dBm | -81.50 dBm | -86.23 dBm | -2.14 dBm |
 | -30 dBm | -10.82 dBm | -63.69 dBm | -58.41 dBm | -6.21 dBm |
 
-Scratch copies of that run's netlist, with blocks left out and not part of the project, read the upper product at -30 dBm a tone at -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either (intercepts -4.31, -4.73 and +0.04 dBm; at -35 dBm -1.94, -1.10 and -0.42 dBm). Both blocks add third-order products and more: the off switch conducts on the two tones' common peaks, and the release tap, at 0.82 of the tank, drives its detector's source well past the level that it is sized for (Design failures, "Gain-step blocks adding third-order products"). The model holds neither block, so its IIP3 stands 4 to 8 dB above these transistors' intercepts in the high state. In automatic mode, two such tones (together -27 dBm) lie above the attack level and the gain steps down.
+Scratch copies of that run's netlist, with blocks left out and not part of the project, read the upper product at -30 dBm a tone at -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either (intercepts -4.31, -4.73 and +0.04 dBm; at -35 dBm -1.94, -1.10 and -0.42 dBm). Both blocks add third-order products and more: the off switch conducts on the two tones' common peaks, and the release tap, at 0.82 of the tank, drives its detector's source well past the level that it is sized for (Design failures, "Gain-step blocks adding third-order products"). The model holds neither block, so its IIP3 stands 4 to 8 dB above these transistors' intercepts in the high state. In automatic mode, two such tones (together -27 dBm) lie above the attack level and the gain steps down. The release detector has since been turned off in the high state. A scratch copy of the deck at -30 dBm a tone without the switch then read the upper product at -71.01 dBm with the detectors and comparators and -70.86 dBm without them (Design failures, "Release detector cut off by its gate alone"); `make two-tone` has not been run again.
 
 Before the gain-step blocks, the model's S21 at 1.575 GHz was 19.372 dB against the transistors' 19.366 dB, and its IIP3 read 1.8 dB higher. The model carries M1's transfer curve to third order, with g2 and the current through Ls, but its capacitances and its body effect are linear. On the transistors, Cgs and gmb also follow the signal. Fits of the admittance at Vgs 25 mV either side of the operating point gave Cgs a slope of 1.1 per volt of its value and gmb a slope of 7.4 per volt (with the lumped coils, before they were drawn). Each term alone moved the model's IIP3 by about 1 dB, +1.0 dB for Cgs and -0.9 dB for gmb, and the two together by +5.7 dB. These runs used a copy of the model outside the bench and are not part of the project. Their third-order products partly cancel, so neither term alone accounts for the difference, and the model keeps the transfer curve alone.
 
