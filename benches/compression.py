@@ -43,7 +43,7 @@ RUNS_AT_ONCE = 2
 # terminal pairs and the kit's limit of each
 PAIRS = {"ds": ("d", "s", "VDS_MAX"), "gd": ("g", "d", "VGD_MAX"), "db": ("d", "b", "VDB_MAX"),
          "gs": ("g", "s", "VGS_MAX"), "gb": ("g", "b", "VGB_MAX"), "sb": ("s", "b", "VSB_MAX")}
-SWITCH_CURRENT = "@n.xdut.xswitch.xmsw.nsg13_lv_pmos[ids]"
+SWITCH_CURRENT = "@n.xdut.xswitch.xmsw.nsg13_lv_nmos[ids]"
 
 
 def report(message):
@@ -71,7 +71,7 @@ def devices(drain):
     return {
         "m2": {"d": "v(xdut.tank)", "g": "v(xdut.xcore.casc)", "s": drain, "b": "0"},
         "m1": {"d": drain, "g": "v(xdut.xcore.gate)", "s": "v(xdut.src)", "b": "0"},
-        "switch": {"d": "v(xdut.xswitch.drain)", "g": "v(xdut.switch)", "s": "v(vdd)", "b": "v(vdd)"},
+        "switch": {"d": "v(xdut.xswitch.drain)", "g": "v(xdut.switch)", "s": "0", "b": "0"},
     }
 
 
@@ -192,6 +192,9 @@ def main():
             print(f"{state}_{level_name(level)}_tank_max_v = {figures['tank_max_v']:.3f}")
             print(f"{state}_{level_name(level)}_tank_min_v = {figures['tank_min_v']:.3f}")
             print(f"{state}_{level_name(level)}_switch_ids_peak_ma = {figures['switch_ids_peak_ma']:.3f}")
+            switch = max(figures[f"switch_v{pair}_peak_v"] for pair in PAIRS)
+            print(f"{state}_{level_name(level)}_switch_peak_v = {switch:.3f}")
+            print(f"{state}_{level_name(level)}_m2_vdb_peak_v = {figures['m2_vdb_peak_v']:.3f}")
         point = transient.crossing(np.array(levels, dtype=float), np.array(compression), -1.0, rising=False)
         print(f"{state}_p1db_dbm = {point:.2f}")
 

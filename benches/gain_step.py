@@ -59,8 +59,7 @@ def step_figures(run, vdd):
     report(f"read {time.size} time points up to {time[-1] * 1e9:.1f} ns")
 
     # find the step
-    # The switch turns on as its gate falls through half the supply.
-    step = transient.crossing(time, data["v(xdut.switch)"], vdd / 2, after=TONE_START, rising=False)
+    step = transient.crossing(time, data["v(xdut.switch)"], vdd / 2, after=TONE_START)
     decided = transient.crossing(time, data["v(gain_low)"], vdd / 2, after=TONE_START)
     report(f"GAIN_LOW rises at {decided * 1e9:.2f} ns, the switch gate crosses half supply at "
            f"{step * 1e9:.2f} ns")

@@ -33,8 +33,10 @@ set wr_vecnames
 op
 let supply = v(vddb)
 set supply = $&supply
-let switch_vsg_high = v(vdd) - v(xdut.switch)
-echo "switch_vsg_high_v = $&switch_vsg_high"
+let switch_gate_high = v(xdut.switch)
+let switch_drain_high = v(xdut.xswitch.drain)
+echo "switch_gate_high_v = $&switch_gate_high"
+echo "switch_drain_high_v = $&switch_drain_high"
 sp lin 1 1.575G 1.575G
 wrdata high_sp.txt S_1_1 S_2_1 S_1_2 S_2_2
 ac lin 1 1.575G 1.575G
@@ -43,8 +45,8 @@ wrdata high_ac.txt v(xdut.tank) v(rfout)
 * low state
 alter vgain dc = $supply
 op
-let switch_vsg_low = v(vdd) - v(xdut.switch)
-echo "switch_vsg_low_v = $&switch_vsg_low"
+let switch_gate_low = v(xdut.switch)
+echo "switch_gate_low_v = $&switch_gate_low"
 sp lin 1 1.575G 1.575G
 wrdata low_sp.txt S_1_1 S_2_1 S_1_2 S_2_2
 ac lin 1 1.575G 1.575G

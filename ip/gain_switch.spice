@@ -3,29 +3,33 @@
 .subckt gain_switch TANK GATE VDD VSS
 
 * series capacitor
-* 4.4 pF (23 ohm at 1.575 GHz) against about 16 ohm of rppd and channel. With the
-* resistance below the reactance, the conductance R/(R^2 + X^2) rises with both
-* R and C, so the slow corners, where rppd and MIM run high, shunt more and
-* follow the tank's own lower Q there. A plain 36 ohm rppd shunt spread the step
-* over 2.4 to 2.5 dB across the corners, this one over 0.7 dB.
-XCs TANK MID cap_cmim w=54u l=54u
-
-* DC path across the capacitor
-* 200 ohm ties DRAIN to the tank's DC level and, being far above the capacitor's
-* 23 ohm, adds under 3 ohm to the shunt. The off switch conducts on strong
-* tank peaks and pumps DRAIN down like a clamp. With only a 20 kohm bleed to VDD
-* in its place, a -12 dBm tone took DRAIN to -0.5 V, 1.7 V below VDD.
-XRdc TANK MID VSS rppd w=4u l=2.8u
+* 5.4 pF, 18.7 ohm at 1.575 GHz, about equal to the 20 ohm of rppd and channel
+* behind it. At that ratio the MIM's corner and the rppd's corner move the
+* shunt's admittance in opposite directions, so the step holds over the
+* passive corners. It also blocks the tank's DC, so the switch node can sit
+* between the rails.
+XCs TANK MID cap_cmim w=60u l=60u
 
 * series resistor
-* 0.5 um is the shortest rppd. Its contact ends, which have no corner spread in
-* the kit's model and a negative temperature coefficient, carry a third of its
-* 6.5 ohm.
-XRshunt MID DRAIN VSS rppd w=31u l=0.5u
+* 16.7 ohm, most of the series resistance, so that the channel's rise with
+* temperature (3.6 ohm at tt) moves the step little. 0.5 um is the shortest
+* rppd, and its contact ends carry a third of it.
+XRshunt MID DRAIN VSS rppd w=12u l=0.5u
+
+* switch node bias
+* Two 60 kohm rppd hold DRAIN at half supply, so the off switch sees the tank's
+* swing centred between the rails and neither its channel nor its junction
+* conducts until the swing nears 1 V. They load the tank with about 25 kohm
+* and take 20 uA from VDD while the switch is on.
+XRbiasp VDD DRAIN VSS rppd w=0.5u l=115u
+XRbiasn DRAIN VSS VSS rppd w=0.5u l=115u
 
 * switch
-* 300 um gives 6.8 ohm at tt (4.5 to 9.8 ohm over the corners) and about 170 fF
-* at TANK when off. Source and body are at VDD, where TANK sits for DC.
-XMsw DRAIN GATE VDD VDD sg13_lv_pmos w=300u l=0.13u ng=30
+* 176 um gives 3.6 ohm on and 108 fF at TANK off (tt). The channel's
+* resistance rises by half from -40 to 125 C and would take the step down at
+* the hot corners, so it is kept to a small share of the series resistance.
+* Fingers of 4 um keep the kit's model inside its range (Design failures,
+* "Wide single-finger PMOS").
+XMsw DRAIN GATE VSS VSS sg13_lv_nmos w=176u l=0.13u ng=44
 
 .ends gain_switch

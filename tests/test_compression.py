@@ -17,7 +17,7 @@ TERMINALS = compression.devices(DRAIN)
 VECTORS = sorted({"v(rfout)", "v(xdut.tank)", compression.SWITCH_CURRENT}
                  | {node for nodes in TERMINALS.values() for node in nodes.values() if node != "0"})
 BIAS = {"v(xdut.xcore.casc)": 1.0, DRAIN: 0.5, "v(xdut.xcore.gate)": 0.7, "v(xdut.src)": 0.1,
-        "v(vdd)": 1.2, "v(xdut.xswitch.drain)": 1.2, "v(xdut.switch)": 0.0}
+        "v(vdd)": 1.2, "v(xdut.xswitch.drain)": 0.6, "v(xdut.switch)": 0.0}
 
 # Gain falls 0.3 dB a dB above -20 dBm (high) and 0.15 dB a dB above -10 dBm (low).
 SMALL_DB = {"high": 15.0, "low": 3.0}
@@ -38,6 +38,7 @@ def write_run(path, gain_db, emf, drift_db=0.0, vectors=VECTORS):
     columns.update({name: np.full(time.shape, value) for name, value in BIAS.items() if name in vectors})
     columns["v(rfout)"] = 10 ** (gain / 20) * emf / 2 * np.sin(phase)
     columns["v(xdut.tank)"] = 1.2 + 0.2 * np.sin(phase)
+    columns["v(xdut.xswitch.drain)"] = 0.6 + 0.19 * np.sin(phase)
     columns[compression.SWITCH_CURRENT] = 2.5e-3 * np.cos(phase)
     rows = [" ".join(["time", *vectors])]
     rows += [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *(columns[name] for name in vectors))]
@@ -54,7 +55,9 @@ def test_measure_one_run(tmp_path):
     assert figures["m2_vds_peak_v"] == pytest.approx(0.9, abs=1e-6)
     assert figures["m2_vgd_peak_v"] == pytest.approx(0.4, abs=1e-6)
     assert figures["m1_vgs_peak_v"] == pytest.approx(0.6, abs=1e-6)
-    assert figures["switch_vgb_peak_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["switch_vgb_peak_v"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["switch_vdb_peak_v"] == pytest.approx(0.79, abs=1e-3)
+    assert figures["switch_vgd_peak_v"] == pytest.approx(0.79, abs=1e-3)
     assert figures["switch_ids_peak_ma"] == pytest.approx(2.5, abs=1e-6)
 
 
@@ -117,7 +120,7 @@ FLAT = {name: 1.6 for _, _, name in compression.PAIRS.values()}
 
 
 @pytest.mark.parametrize("limits, margin", [
-    ({**FLAT, "VDS_MAX": 1.05}, 0.15), ({**FLAT, "VGB_MAX": 1.3}, 0.1),
+    ({**FLAT, "VDS_MAX": 1.05}, 0.15), ({**FLAT, "VGD_MAX": 0.89}, 0.1),
 ], ids=["worst first", "worst on the last device"])
 def test_one_db_points_and_least_margin(tmp_path, monkeypatch, capsys, limits, margin):
     figures = compression_run(tmp_path, monkeypatch, capsys, limits)
@@ -125,6 +128,8 @@ def test_one_db_points_and_least_margin(tmp_path, monkeypatch, capsys, limits, m
     for state in ("high", "low"):
         assert figures[f"{state}_p1db_dbm"] == pytest.approx(P1DB[state], abs=0.01)
         assert figures[f"{state}_m40_compression_db"] == 0
+        assert figures[f"{state}_m40_switch_peak_v"] == pytest.approx(0.79, abs=1e-3)
+        assert figures[f"{state}_m40_m2_vdb_peak_v"] == pytest.approx(1.4, abs=1e-3)
     assert figures["high_m16_compression_db"] == pytest.approx(-1.2, abs=1e-3)
     assert figures["vds_max_v"] == pytest.approx(limits["VDS_MAX"])
     for name in ("high_m20_margin_v", "high_m10_margin_v", "low_m20_margin_v", "low_m10_margin_v"):

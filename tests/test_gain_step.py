@@ -18,8 +18,8 @@ STOP = gain_step.WINDOWS[-1][1]
 
 
 def step_waveforms(folder, step_ns=123.45, decision_ns=120.0, gains_db=(3.0, 3.0), over_edges=(6, 7, 8, 9),
-                   stop=STOP, clock_period=CLOCK_PERIOD, gain_falls_at=None):
-    """Write a gain_step.txt whose switch gate falls through half supply `step_ns` after the tone starts.
+                   stop=STOP, clock_period=CLOCK_PERIOD, gain_falls_at=None, gate_falls=False):
+    """Write a gain_step.txt whose switch gate rises through half supply `step_ns` after the tone starts.
 
     The tone has 15 dB of gain up to the step, gains_db[0] from the step and
     gains_db[1] in the second window. OVER is high around each rising clock
@@ -48,11 +48,13 @@ def step_waveforms(folder, step_ns=123.45, decision_ns=120.0, gains_db=(3.0, 3.0
         over[(time > edge - 5e-9) & (time < edge + 5e-9)] = VDD
 
     # drive the switch gate and GAIN_LOW
-    # The gate dips before the tone, which the step search must pass over.
-    gate = VDD * np.clip((time - 30e-9) / 1e-9, 0, 1)
-    gate[(time > 100e-9) & (time < 104e-9)] = 0.2
+    # The gate pulses high before the tone, which the step search must pass over.
+    gate = np.zeros(time.shape)
+    gate[(time > 100e-9) & (time < 104e-9)] = 1.0
     if step_ns is not None:
-        gate *= np.clip((tone_start + step_ns * 1e-9 + 1e-9 - time) / 2e-9, 0, 1)
+        gate = np.maximum(gate, VDD * np.clip((time - tone_start - step_ns * 1e-9 + 1e-9) / 2e-9, 0, 1))
+    if gate_falls:
+        gate = VDD - gate
     gain_low = VDD * np.clip((time - tone_start - decision_ns * 1e-9) / 1e-9 + 0.5, 0, 1)
     if gain_falls_at is not None:
         gain_low[time > gain_falls_at] = 0
@@ -86,7 +88,8 @@ def cut_mid_row(path):
 
 
 DAMAGES = {
-    "step never comes": ({"step_ns": None}, None, "no falling crossing"),
+    "step never comes": ({"step_ns": None}, None, "no rising crossing"),
+    "gate falls at the step": ({"gate_falls": True}, None, "no rising crossing"),
     "step too late": ({"step_ns": (gain_step.WINDOWS[0][0] - gain_step.TONE_START) * 1e9 - 10}, None,
                       "no settled window"),
     "windows disagree": ({"gains_db": (3.0, 3.15)}, None, "has not settled"),
