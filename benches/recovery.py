@@ -32,7 +32,11 @@ MODE_EDGE = 1e-9
 STOP = 740e-9
 
 # tone, -40 dBm available from 50 ohm
+# It starts late, because the run before it is cheaper without it, and the
+# low state's gain must have settled by the last window before the turn-off.
 EMF = math.sqrt(8 * 50 * 1e-7)
+TONE_START = 600e-9
+TONE_SETTLING = 20e-9
 
 # sliding windows of whole tone periods, one period apart
 WINDOW_CYCLES = 8
@@ -85,6 +89,10 @@ def recovery_figures(run, vdd, s21_high):
     # find the turn-off
     off = transient.crossing(time, data["v(xdut.switch)"], vdd / 2, after=MODE_CHANGE, rising=False)
     report(f"the switch gate falls through half supply at {off * 1e9:.2f} ns")
+    if off - WINDOW < TONE_START + TONE_SETTLING:
+        raise MeasurementError(
+            f"the turn-off at {off * 1e9:.1f} ns leaves no settled window after the tone starts at "
+            f"{TONE_START * 1e9:.0f} ns")
     low = gain_db(time, data["v(rfout)"], off - WINDOW)
     if s21_high - low < LOW_STATE_DB:
         raise MeasurementError(
@@ -142,6 +150,7 @@ def main():
         **common,
         "CONTROLLER": controller_copy(run),
         "EMF": f"{EMF:.6g}",
+        "TONE_START": f"{TONE_START:.6g}",
         "MODE_CHANGE": f"{MODE_CHANGE:.6g}",
         "MODE_EDGE": f"{MODE_CHANGE + MODE_EDGE:.6g}",
         "STOP": f"{STOP:.6g}",

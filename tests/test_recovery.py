@@ -84,6 +84,7 @@ DAMAGES = {
     "gain never steps down": ({"low_db": 15.0}, None, "not held"),
     "gain never recovers": ({"high_db": 17.0}, None, "at the end of the run"),
     "settles at the very end": ({"settle_ns": 70.0}, None, "before the run ends"),
+    "turn-off too soon after the tone": ({"off_ns": 610.0}, None, "no settled window"),
     "run ends before MODE changes": ({"stop": 500e-9, "gain_low_rises_ns": 450.0}, None, "before MODE changes"),
     "file cut mid-row": ({}, cut_mid_row, "truncated"),
     "file missing": ({}, Path.unlink, "no such file"),

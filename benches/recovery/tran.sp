@@ -36,8 +36,8 @@ Vdwell0 dwell0 0 0
 Xcontrol clk en over under mode1 mode0 dwell1 dwell0 gain_low controller
 
 * apply the tone and load
-* -40 dBm available from 50 ohm for the whole run
-Vtone tone 0 sin(0 @EMF@ 1.575g)
+* -40 dBm available from 50 ohm from @TONE_START@ s, after the low state is set
+Vtone tone 0 sin(0 @EMF@ 1.575g @TONE_START@)
 Rsource tone boardin 50
 Rload rfout 0 50
 
