@@ -53,7 +53,10 @@ set num_threads=1
 * which halves the tone's time step. xtrtol keeps the default of the decks
 * without the controller.
 set xtrtol=7
-tran 1n @STOP@
+* limit the step to 250 ps
+* Before the tone the step grows, and at ff_cold the clock edge at 433 ns then
+* stopped the run with "Timestep too small".
+tran 1n @STOP@ 0 250p
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(rfout) v(gain_low) v(xdut.switch)

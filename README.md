@@ -15,8 +15,8 @@ kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive 
  50 ohm ---------------- RFOUT -- pad        Cdec 44 pF on VDD, Rcg and Ccg on M2's gate
 
  gain-step blocks (schematic, beside the core)
- TANK --+-- gain_switch: 4.4 pF MIM (200 ohm rppd across) -- 6.5 ohm rppd -- PMOS 300 um -- VDD
-        |                                                     gate <-- driver (3 inverters) <-- GAIN_LOW
+ TANK --+-- gain_switch: 5.4 pF MIM -- 16.7 ohm rppd -- DRAIN (VDD/2 through 30 kohm) -- NMOS 176 um -- VSS
+        |                                                           gate <-- driver (2 inverters) <-- GAIN_LOW
         +-- attack tap (0.128) -- detector --> ATTACK --> comparator --> OVER  --+
         +-- release tap (0.82) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
                                   replica ---> REF (both comparators)            CLK, EN, MODE[1:0], DWELL[1:0]
@@ -161,10 +161,11 @@ A row that is not met or not built, or a fault that is not caught, stands in `si
 | two_tone | deck `benches/two_tone.sp`, post `benches/two_tone_post.py` | IIP3 and the fitted slopes from tones at 1.575 and 1.585 GHz, on transistors at tt, outside CI (no row) |
 | rf_low | deck `benches/rf_low.sp`, post `benches/rf_low_post.py` | both gain states with the switch gate set from a DC source through the driver: the step, the tank's step less the RFOUT step, and the low state's S11, S12, K, abs(delta) and NF |
 | function (gain-step part) | the same deck | the controller acting through d_cosim, CLK at 16.368 MHz through 50 ohm; GAIN_LOW and the OVER samples from the controller's first acting edge with the -40 dBm tone |
-| gain_step | command `benches/gain_step.py`, cells lna_core, ld_coil and ls_coil | a -20 dBm tone with the controller acting: the time from the tone's start to the switch gate's fall, and the gain after the step less the low state's S21 from an AC run in the same bench |
+| gain_step | command `benches/gain_step.py`, cells lna_core, ld_coil and ls_coil | a -20 dBm tone with the controller acting: the time from the tone's start to the switch gate's rise, and the gain after the step less the low state's S21 from an AC run in the same bench |
+| recovery | command `benches/recovery.py`, cells lna_core, ld_coil and ls_coil | a -40 dBm tone with the controller acting, MODE 10 until the low state is held and 01 after: the time from the switch gate's fall to the gain's return within 0.5 dB of the high state's S21 from an AC run in the same bench |
 | threshold | command `benches/threshold.py`, cells lna_core, ld_coil and ls_coil | the detectors and comparators driven from a source with the tank's impedance, a staircase and a ramp up and down; attack and release levels at the tank, referred to the input with the amplifier's own AC transfer in each state, and the hysteresis |
 | controller, reset | command `benches/logic.py controller` or `reset`, no corners | the controller's self-checking testbench around a behavioural tank, detectors and comparators, and the reset test (no unknown output after EN low and high), in Icarus |
-| compression | command `benches/compression.py`, outside CI (no row) | input 1 dB compression point in both states and the peak device voltages of M1, M2 and the switch against the kit's ratings |
+| compression | command `benches/compression.py`, outside CI (no row) | input 1 dB compression point in both states, the peak device voltages of M1, M2 and the switch against the kit's ratings, and at each level the switch's highest pair beside M2's drain-bulk |
 | clock_harmonic | deck `benches/clock_harmonic.sp`, post `benches/clock_harmonic_post.py`, outside CI (no row) | the clock's harmonic at 96 x 16.368 MHz at RFOUT with no tone |
 
 NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise of `.noise`, with a noiseless source and load, so it follows its definition at every corner.
@@ -216,7 +217,7 @@ The core covers 84,960 um^2 (`lna_core.area_um2`, reported only). Its extracted 
 |---|---|
 | `ip/` | one SPICE subcircuit per block: input stage, bias, output match, decoupling, the core, the two coil cells, the inductor2 model, the lumped coil, the gain switch, its driver, the detector, the comparator, the amplifier with the drawn coils and the amplifier with the lumped coils |
 | `rtl/` | the gain-step controller in SystemVerilog and its synthesis script |
-| `benches/` | ngspice decks, the board and package model, post scripts, the model bench with its deck templates in `benches/model/`, the gain_step and threshold benches with theirs in `benches/gain_step/` and `benches/threshold/`, the controller's testbenches in `benches/logic/` with their runner `benches/logic.py`, the controller's d_cosim subcircuit, the Touchstone script |
+| `benches/` | ngspice decks, the board and package model, post scripts, the model bench with its deck templates in `benches/model/`, the gain_step, recovery and threshold benches with theirs in `benches/gain_step/`, `benches/recovery/` and `benches/threshold/`, the controller's testbenches in `benches/logic/` with their runner `benches/logic.py`, the controller's d_cosim subcircuit, the Touchstone script |
 | `kabel/` | measurement package: strict ngspice readers, S-parameters, stability, noise figure, worst-value pick, transient tone and settling measurements, two-tone intercept, the model's fit, Touchstone files |
 | `model/` | the Verilog-A behavioural model |
 | `layout/` | the layout scripts of the core and the coils, the coil netlist script, the strap resistance and rule measure scripts, and the die placement script that draws the picture |

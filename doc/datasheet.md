@@ -209,8 +209,8 @@ The mismatch rows run 16 samples with fixed seeds at tt on the extracted core wi
 For strong signals the amplifier steps its gain down by about 12 dB, which keeps the following mixer out of compression and cuts the tank's own swing by the same amount. A shunt on the tank makes the step, so the tank and RFOUT fall together, and the input match and M1 are untouched. Two identical square-law detectors watch the tank through capacitive taps 16.2 dB apart, a replica without a tap sets the reference, two clocked comparators give OVER and UNDER, and a synchronous controller decides the state. The gain-step blocks are transistor subcircuits beside the drawn core on the schematic; they are not drawn yet, so the benches run them as schematic devices around the extracted core and the drawn coils.
 
 ```
- TANK --+-- gain_switch: 4.4 pF MIM (200 ohm rppd across) -- 6.5 ohm rppd -- PMOS 300 um -- VDD
-        |                                                     gate <-- driver (3 inverters) <-- GAIN_LOW
+ TANK --+-- gain_switch: 5.4 pF MIM -- 16.7 ohm rppd -- DRAIN (VDD/2 through 30 kohm) -- NMOS 176 um -- VSS
+        |                                                           gate <-- driver (2 inverters) <-- GAIN_LOW
         +-- attack tap (0.128) -- detector --> ATTACK --> comparator --> OVER  --+
         +-- release tap (0.82) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
                                   replica ---> REF (both comparators)            CLK, EN, MODE[1:0], DWELL[1:0]
@@ -218,7 +218,19 @@ For strong signals the amplifier steps its gain down by about 12 dB, which keeps
 
 ### Shunt
 
-The shunt is a 4.4 pF cap_cmim (23 ohm at 1.575 GHz) in series with 6.5 ohm of rppd and a 300 um PMOS switch to VDD, where the tank sits for DC. With the resistance below the capacitor's reactance, the shunt's conductance R/(R^2 + X^2) rises with both R and C, so at the slow corners, where rppd and the MIM run high and the tank's own resistance is lowest, it shunts more. A plain rppd and PMOS shunt spread the step over 2.4 dB across the corners; this one spreads it over about 0.7 dB. A 200 ohm rppd across the MIM ties the switch's drain to the tank's DC level, so the off switch, which conducts on strong positive peaks, can't pump it below ground. The off switch adds 175 fF and about 15.5 kohm at the tank, and Cd was retuned for it and the taps (Tank and divider). A driver of three tapered inverters takes GAIN_LOW to the switch's gate; its 64 um pull-up holds the off switch's gate at VDD against the tank's swing through Cgd.
+The shunt is a 5.4 pF cap_cmim (18.7 ohm at 1.575 GHz) in series with 16.7 ohm of rppd and a 176 um NMOS switch to VSS (3.6 ohm on at tt). The MIM blocks the tank's DC, and two 60 kohm rppd hold the switch's drain at half supply, so the off switch sees the tank's swing centred between the rails. Its channel and its drain junction then stay off until the tank swings by nearly 1 V, against about 0.3 V for a switch whose drain sits at VDD. The step is the ratio of the tank's admittance with and without the shunt, so it falls at 125 C, where the coil's loss rises, and it follows the shunt's admittance over the passive corners. With the resistance about equal to the reactance, the MIM's corner and the rppd's corner move the shunt's admittance in opposite directions, and the channel, whose resistance rises by half from -40 to 125 C, carries a small share of it. The step then lies between 12.18 and 12.82 dB over the four sign-off corners and the five crossings together (Design failures, "Step spread with the NMOS switch"). The off switch adds 108 fF and about 19 kohm at the tank at tt, against 175 fF for the first cut's PMOS, and Cd stays at 0.23 pF, where S21 at tt is within 0.01 dB of its peak. A driver of two inverters takes GAIN_LOW to the switch's gate, so GAIN_LOW high drives the gate high; its 24 um pull-down holds the off switch's gate at VSS against the tank's swing through Cgd.
+
+### Recovery
+
+When the switch turns off, the gain returns to the high state's within the tank's ring-down. The recovery bench holds MODE at 10 until the controller has set the low state at its first acting edge (494 ns), then changes it to 01, so the switch turns off at the third rising edge after the change, near 678 ns. A -40 dBm tone runs from 600 ns, and the gain is read over windows of 8 tone periods (5.1 ns) that slide by one period from the moment the switch gate falls through half supply. At every corner run, the first window still holds part of the low state and the second lies within 0.5 dB of the high state's S21, so the bench reads 5.7 ns, which is its resolution. The switch's drain returns from VSS to half supply through the 30 kohm bias and the MIM with a time constant near 160 ns, but the off capacitance that this moves does not show in the gain: a first run at tt that went on to 800 ns read the gain within 0.02 dB from 6 to 115 ns after the turn-off.
+
+| corner | recovery | gain before the turn-off | gain after | high state's S21 (AC) | run time |
+|---|---|---|---|---|---|
+| tt | 5.7 ns | 6.20 dB | 19.05 dB | 19.32 dB | 240 s |
+| ss_cold | 5.7 ns | 6.50 dB | 19.46 dB | 19.75 dB | 213 s |
+| ff_cold | 5.7 ns | 6.72 dB | 19.73 dB | 19.98 dB | 244 s |
+
+The figures come from `signoff sim signoff/lna.toml recovery --corner C` on 2026-12-25, two runs at a time on a machine shared with other runs. The transient's gain reads 0.25 to 0.30 dB under the AC figure, as in the other transient benches at ngspice's default time-step control, and that offset lies inside the 0.5 dB. The recovery row (at most 1000 ns) is held at tt, ss_cold and ff_cold.
 
 ### Detectors and comparators
 
@@ -255,14 +267,14 @@ In that run the function bench took 281 s at tt, gain_step 383 s, threshold 202 
 
 ### Compression and device voltages
 
-`make compression` (tt, extracted core with the drawn coils, 2026-12-24, 1674 s with two runs at a time) drives one tone through 50 ohm and the board and reads the gain over the last 16 cycles of a 30 ns run at each level.
+`make compression` drives one tone through 50 ohm and the board and reads the gain over the last 16 cycles of a 30 ns run at each level, on the extracted core with the drawn coils. With the NMOS switch, a copy of the bench with the high state's eight levels alone was run at tt and at ff_cold (1.32 V, -40 C) on 2026-12-25, one run at a time (686 s and 611 s).
 
-| state | small-signal gain | input 1 dB compression | M2 drain-bulk peak at -20 dBm | at -10 dBm |
-|---|---|---|---|---|
-| high | 19.17 dB | -18.08 dBm | 1.669 V | 2.054 V |
-| low | 7.04 dB | -5.07 dBm | 1.304 V | 1.557 V |
+| corner | small-signal gain | input 1 dB compression | M2 drain-bulk at -20 dBm | switch's highest pair at -20 dBm | switch's highest pair at -14 dBm |
+|---|---|---|---|---|---|
+| tt | 19.16 dB | -14.78 dBm | 1.719 V | 1.132 V | 1.559 V |
+| ff_cold | 19.84 dB | -15.51 dBm | 1.923 V | 1.270 V | 1.773 V |
 
-The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). M2's drain to bulk, the tank's peak against ground, is the highest pair, and it passes 1.6 V in the high state from about -22 dBm (1.482 V at -25 dBm). M1's pairs stay below 0.95 V and the switch's below 1.43 V at -10 dBm in either state. The off switch conducts once the tank's peak passes about 0.3 V above VDD: it carries 0.03 mA peak at -25 dBm, 1.2 mA at -20 dBm and 7.9 mA at -10 dBm, and it clips the tank's positive peaks. So it does more than soften the peak: the high state's compression point is 3 dB below the -15.0 dBm that the lumped-coil amplifier without the switch read (Design failures, "Off switch clipping the tank in the high state"). In automatic mode the gain steps down at the attack level, near -28.6 dBm, before the switch conducts; a tone above -22 dBm meets the high state only for the step time, or when MODE 01 holds it.
+The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). M2's drain to bulk, the tank's peak against ground, is the highest pair, and it passes 1.6 V in the high state from about -22 dBm at tt and -26.5 dBm at ff_cold. The switch's drain swings about its half-supply bias, so its drain-source, drain-bulk and gate-drain pairs are equal, and they pass 1.6 V only 8 to 11 dB later, near -13.6 dBm at tt and -15.7 dBm at ff_cold. That is 0.2 dB under the compression point at ff_cold, and M2's junction has passed its rating long before, so the switch needs no stack. The off switch's channel and junction start to conduct on the negative peaks from about -16 dBm (0.001 mA peak at tt, 0.27 mA at -10 dBm), against 1.2 mA at -20 dBm for the first cut's PMOS, whose drain sat at VDD (Design failures, "Off switch clipping the tank in the high state"). In automatic mode the gain steps down at the attack level, near -28.6 dBm at tt, long before the switch's pairs come near their rating; a stronger tone meets the high state only for the step time, or when MODE 01 holds it. The low state has not been run with the NMOS switch; with the first cut's switch it compressed at -5.07 dBm at tt.
 
 ### Clock harmonic
 

@@ -208,8 +208,20 @@ With Cd retuned from 0.49 to 0.23 pF for the gain switch and the detector taps, 
 
 ## Off switch clipping the tank in the high state
 
-The off switch conducts on the tank's positive peaks once they pass about 0.3 V above VDD: 0.03 mA at -25 dBm, 1.2 mA at -20 dBm and 7.9 mA at -10 dBm (`make compression`, tt, 2026-12-24). The high state's input 1 dB compression point is -18.08 dBm, against -15.0 dBm from the architecture's run with the lumped coils and no switch; that run differs in its coils too, so the switch's own share is not separated here. The PMOS's drain becomes its source above VDD + |Vt|, and its gate at VDD can't hold it off. In automatic mode the gain steps down at the attack level (near -28.6 dBm) before the switch conducts, so only MODE 01 or the step time meets this. Not fixed; a switch whose far side does not sit at VDD, with the MIM blocking its DC, is the next thing to try.
+The off switch conducts on the tank's positive peaks once they pass about 0.3 V above VDD: 0.03 mA at -25 dBm, 1.2 mA at -20 dBm and 7.9 mA at -10 dBm (`make compression`, tt, 2026-12-24). The high state's input 1 dB compression point is -18.08 dBm, against -15.0 dBm from the architecture's run with the lumped coils and no switch; that run differs in its coils too, so the switch's own share is not separated here. The PMOS's drain becomes its source above VDD + |Vt|, and its gate at VDD can't hold it off. In automatic mode the gain steps down at the attack level (near -28.6 dBm) before the switch conducts, so only MODE 01 or the step time meets this. The switch is now an NMOS to VSS whose drain sits at half supply behind the MIM (Step spread with the NMOS switch). A copy of the compression bench with the high state's levels alone reads the high state's input 1 dB compression point at -14.78 dBm at tt and -15.51 dBm at ff_cold, and the switch carries 0.001 mA peak at -16 dBm and 0.27 mA at -10 dBm at tt (`signoff sim` of that copy at tt and ff_cold, 2026-12-25).
 
 ## Gain-step blocks adding third-order products
 
 `make two-tone` (tt, extracted core with the drawn coils, GAIN_LOW held low, 2026-12-25) refused its figure: the third-order products rose by 3.46 dB per dB over -40, -35 and -30 dBm a tone, and the upper product at -30 dBm read -58.41 dBm, against +0.07 dBm of intercept and a slope of 2.78 before the blocks were added. Scratch copies of the run's netlist at -30 dBm a tone read -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either, so each block adds its share. The cause in the switch is the one under "Off switch clipping the tank in the high state": the two tones' common peaks pass VDD + |Vt|. In the detector, the release tap carries 0.82 of the tank to the source of a weak-inversion PMOS, whose current rises exponentially with it, so at these levels the detector rectifies and draws pulses of current from the tank through its tap. Not fixed. The intercepts at each level (-3.86, -2.14 and -6.21 dBm) stay above the specification's -12 dBm, which is judged on the model. A lower release tap with a larger trip ratio, or a source resistor that degenerates the detector, and the off switch's drain held below VDD, are the things to try; each changes the tank's load, so Cd and the thresholds move with it.
+
+## Step spread with the NMOS switch
+
+The first NMOS switch kept the first cut's 4.4 pF MIM and 6.5 ohm of rppd, with an 88 um sg13_lv_nmos to VSS and its drain at half supply. The step read 12.47 dB at tt, 12.19 to 12.95 dB over the four sign-off corners and 11.54 (ff_hot_1v08) to 13.07 dB (ff_wcs_cold) with the five crossings, a spread of 1.54 dB (`signoff sim crossings/lna.toml rf_low --corner C` at each of the nine corners, 2026-12-25). Scratch copies of those runs' decks, with only the two S-parameter runs and the sizes changed by `alterparam`, found three causes. An ideal shunt of the same 14 ohm and 4.4 pF, the same at every corner, already spread 0.86 dB, because the coil's loss rises at 125 C while the shunt stays as it is. With the ideal shunt the corners with slow passives (wcs) stepped 0.3 to 0.4 dB less than those with fast ones, but with the resistance well below the reactance the real shunt's admittance is almost the MIM's, so it rose by the MIM's 10% there and overturned that. And the channel's resistance, which rises by half from -40 to 125 C, lowered the admittance further at the hot corners. Taking the rppd out did not help, because a wide rppd carries its own capacitance to the substrate: a 2000 um one took S21 at tt from 19.32 to 18.83 dB. The shunt now has about as much resistance as reactance (5.4 pF, 16.7 ohm of rppd, 176 um of switch), so the MIM's and the rppd's corners cancel and the channel carries a fifth of the resistance. The step reads 12.18 to 12.82 dB over the nine corners, a spread of 0.65 dB (the same runs with the final sizes, 2026-12-25). The hot corners still lie about 0.55 dB under the cold ones, and no part of the shunt made from rppd, cap_cmim or a MOS in strong inversion rises with temperature to take that out.
+
+## Starting guess left at the supply
+
+With the NMOS switch the schematic rf bench took 3 min 4 s at ff_cold, against 27 s with the first cut's switch, and read the same K and abs(delta) as with the new guess (`signoff sim signoff/lna.toml rf_schematic --corner ff_cold`, 2026-12-25). Its starting guess still put the switch's MID and DRAIN at 1.2 V, where the PMOS switch held them, while the new bias holds them at half supply. The guess is now 0.6 V, and the bench takes 30 s at ff_cold with K 3.63 and abs(delta) 0.984.
+
+## Recovery run stopped before its tone
+
+The first recovery bench ran its -40 dBm tone from the start and took 665 s at tt, 775 s at ss_cold and 756 s at ff_cold, most of it before the controller acts. With the tone started at 600 ns it took 183 s at tt and 199 s at ss_cold with the same figures, but at ff_cold it stopped with "Timestep too small" at 433 ns, at a rising clock edge (`signoff sim signoff/lna.toml recovery --corner C`, 2026-12-25). Without the tone ngspice lets the step grow between the clock edges. Copies of the ff_cold deck ran through with a maximum step of 250 ps (289 s) and of 100 ps (314 s), and both read the same recovery, 5.7 ns, and the same gain to 0.001 dB. The bench now limits the step to 250 ps, and takes 240 s at tt, 213 s at ss_cold and 244 s at ff_cold.
