@@ -19,7 +19,7 @@ XRshunt MID DRAIN VSS rppd w=12u l=0.5u
 * switch node bias
 * Two 60 kohm rppd hold DRAIN at half supply, so the off switch sees the tank's
 * swing centred between the rails and neither its channel nor its junction
-* conducts until the swing nears 1 V. They load the tank with about 25 kohm
+* conducts until the swing nears 1 V. They load the tank with 30 kohm
 * and take 20 uA from VDD while the switch is on.
 XRbiasp VDD DRAIN VSS rppd w=0.5u l=115u
 XRbiasn DRAIN VSS VSS rppd w=0.5u l=115u
