@@ -198,7 +198,7 @@ The enable time runs from EN at half supply until the supply current, averaged o
 
 ### Crossings
 
-The specification's ranges also allow corners that cross process, supply, temperature and passives in other ways. Five of them (fast and hot at 1.08 V, slow transistors with fast passives cold and hot, fast transistors with slow passives cold and hot) were run outside CI with the rf, function and model benches (`make -j2 crossings`, 2026-12-24, before the gain-step blocks were added and not run again since), and every binding row was met there on the extracted core with the drawn coils. The least margins are S11 at -9.57 dB (ss_bcs_hot) and S12 at -32.25 dB (ff_wcs_hot), S12 at ff_hot_1v08 reads -32.31 dB, and the least IIP3 is +1.61 dBm (ff_wcs_cold). Crossings of the supply and temperature ranges gives the runs and every figure.
+The specification's ranges also allow corners that cross process, supply, temperature and passives in other ways. Five of them (fast and hot at 1.08 V, slow transistors with fast passives cold and hot, fast transistors with slow passives cold and hot) were run outside CI with the rf, function and model benches (`make -j2 crossings`, 2026-12-24, before the gain-step blocks were added and not run again since), and every binding row was met there on the extracted core with the drawn coils. The least margins are S11 at -9.57 dB (ss_bcs_hot) and S12 at -32.25 dB (ff_wcs_hot), S12 at ff_hot_1v08 reads -32.31 dB, and the least IIP3 is +1.61 dBm (ff_wcs_cold). Crossings of the supply and temperature ranges gives the runs and every figure. With the NMOS gain switch, the rf and rf_low benches alone were run again at the five crossings (`signoff sim crossings/lna.toml rf` and `rf_low`, 2026-12-25): S11 reads -9.27 dB at worst (ss_bcs_hot), S12 -32.19 dB (ff_wcs_hot), K 2.23 and abs(delta) 0.987 at worst, and the low state's S11 -8.70 dB (ss_bcs_hot).
 
 ### Mismatch
 
