@@ -3,12 +3,13 @@
 .subckt gain_switch TANK GATE VDD VSS
 
 * series capacitor
-* 5.4 pF, 18.7 ohm at 1.575 GHz, about equal to the 20 ohm of rppd and channel
+* 4.8 pF, 21 ohm at 1.575 GHz, about equal to the 20 ohm of rppd and channel
 * behind it. At that ratio the MIM's corner and the rppd's corner move the
 * shunt's admittance in opposite directions, so the step holds over the
-* passive corners. It also blocks the tank's DC, so the switch node can sit
-* between the rails.
-XCs TANK MID cap_cmim w=60u l=60u
+* passive corners. The size centres the step near 12.2 dB at tt, where the
+* taps' 16.4 dB leave about 4.2 dB of hysteresis. It also blocks the tank's
+* DC, so the switch node can sit between the rails.
+XCs TANK MID cap_cmim w=56.6u l=56.6u
 
 * series resistor
 * 16.7 ohm, most of the series resistance, so that the channel's rise with
