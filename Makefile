@@ -183,11 +183,18 @@ logic-netlist: synth | .venv/stamp
 	done
 
 # input compression and device voltages in both gain states, outside CI
-# Seventeen levels, two at a time, took 25 minutes at tt.
+# Each corner runs its seventeen levels two at a time, beside the high state's
+# eight levels without the gain-step blocks. make -j4 runs all four benches.
 .PHONY: compression
 
-compression: venv layout
-	signoff sim $(CONFIG) compression --corner tt --samples 0 --out build/compression
+COMPRESSION_LOGS := $(foreach bench,compression compression_bare,$(foreach corner,tt ff_cold,build/compression/$(bench)/$(corner).log))
+
+compression: $(COMPRESSION_LOGS)
+	@grep -h -E "(p1db|rating)" $^
+
+build/compression/%.log: FORCE venv layout
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $(*D) --corner $(*F) --samples 0 --out build/compression/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 # clock harmonic at RFOUT with no tone, outside CI
 .PHONY: clock-harmonic

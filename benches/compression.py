@@ -1,5 +1,6 @@
 """Input compression and device voltages in both gain states."""
 
+import argparse
 import math
 import os
 import re
@@ -18,7 +19,7 @@ from kabel import MeasurementError
 from kabel import transient
 from kabel.spice import read_figures, read_wrdata
 from kabel.twotone import available_dbm
-from variant import amplifier_wrapper, run_deck, subcircuits
+from variant import amplifier_wrapper, bare_amplifier, run_deck, subcircuits
 
 DECK = ROOT / "benches" / "compression.sp"
 FREQUENCY = 1.575e9
@@ -102,7 +103,7 @@ def simulate(run, name, text):
     return log
 
 
-def measure(run, name, emf, vectors, terminals):
+def measure(run, name, emf, vectors, terminals, switch=True):
     """Gain, tank swing, peak terminal voltages and switch current of one finished run."""
     data = read_wrdata(run / f"{name}.txt", vectors)
     time = data["scale"]
@@ -131,28 +132,60 @@ def measure(run, name, emf, vectors, terminals):
             result[f"{device}_v{pair}_peak_v"] = float(np.max(np.abs(across)))
 
     # switch channel current
-    _, current = transient.window(time, data[SWITCH_CURRENT], *WINDOW)
-    result["switch_ids_peak_ma"] = float(np.max(np.abs(current))) * 1e3
+    if switch:
+        _, current = transient.window(time, data[SWITCH_CURRENT], *WINDOW)
+        result["switch_ids_peak_ma"] = float(np.max(np.abs(current))) * 1e3
     return result
 
 
-def main():
+def rating(levels, margins):
+    """Highest input level at which every device pair stays within its limit.
+
+    margins holds the least margin in volts at each level. The level is
+    interpolated in dBm where the margin first turns negative. None means that
+    every level stays within the limits.
+    """
+    levels = np.asarray(levels, dtype=float)
+    margins = np.asarray(margins, dtype=float)
+    if levels.size != margins.size or levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise MeasurementError(f"{levels.size} levels and {margins.size} margins, rising levels needed")
+    if margins[0] < 0:
+        raise MeasurementError(f"a device pair passes its limit already at {levels[0]:g} dBm")
+    over = np.nonzero(margins < 0)[0]
+    if over.size == 0:
+        return None
+    index = over[0]
+    fraction = margins[index - 1] / (margins[index - 1] - margins[index])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--without-blocks", action="store_true",
+                        help="leave the gain-step blocks out and run the high state alone, for the reference")
+    arguments = parser.parse_args(argv)
+
     run = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     cells = subcircuits(Path(netlist).read_text())
+    bare = arguments.without_blocks
 
     # find the nodes and limits
     terminals = devices(finger(cells))
+    if bare:
+        del terminals["switch"]
     limits = ratings(header)
-    vectors = sorted({"v(rfout)", "v(xdut.tank)", SWITCH_CURRENT}
+    vectors = sorted({"v(rfout)", "v(xdut.tank)"} | (set() if bare else {SWITCH_CURRENT})
                      | {node for nodes in terminals.values() for node in nodes.values() if node != "0"})
+    states = {"high": STATES["high"]} if bare else STATES
 
     # write every deck
-    wrapper = amplifier_wrapper(run, cells)
+    wrapper = bare_amplifier(run, cells) if bare else amplifier_wrapper(run, cells)
+    report(f"amplifier {wrapper.name}, states {', '.join(states)}")
     template = DECK.read_text()
     jobs = []
-    for state, gain_low in STATES.items():
+    for state, gain_low in states.items():
         for level in LEVELS_DBM[state]:
             name = f"{state}_{level_name(level)}"
             emf = math.sqrt(8 * SOURCE * 1e-3 * 10 ** (level / 10))
@@ -176,12 +209,12 @@ def main():
     # measure every level
     results = {}
     for state, level, name, emf, _ in jobs:
-        results[state, level] = measure(run, name, emf, vectors, terminals)
+        results[state, level] = measure(run, name, emf, vectors, terminals, switch=not bare)
         if abs(available_dbm(emf, SOURCE) - level) > 1e-6:
             raise MeasurementError(f"{name}: the source gives {available_dbm(emf, SOURCE):.3f} dBm")
 
     # gain against the small-signal level, and the 1 dB point
-    for state in STATES:
+    for state in states:
         levels = LEVELS_DBM[state]
         small = results[state, levels[0]]["gain_db"]
         compression = [results[state, level]["gain_db"] - small for level in levels]
@@ -191,30 +224,42 @@ def main():
             print(f"{state}_{level_name(level)}_compression_db = {value:.3f}")
             print(f"{state}_{level_name(level)}_tank_max_v = {figures['tank_max_v']:.3f}")
             print(f"{state}_{level_name(level)}_tank_min_v = {figures['tank_min_v']:.3f}")
-            print(f"{state}_{level_name(level)}_switch_ids_peak_ma = {figures['switch_ids_peak_ma']:.3f}")
-            switch = max(figures[f"switch_v{pair}_peak_v"] for pair in PAIRS)
-            print(f"{state}_{level_name(level)}_switch_peak_v = {switch:.3f}")
             print(f"{state}_{level_name(level)}_m2_vdb_peak_v = {figures['m2_vdb_peak_v']:.3f}")
+            if not bare:
+                print(f"{state}_{level_name(level)}_switch_ids_peak_ma = {figures['switch_ids_peak_ma']:.3f}")
+                switch = max(figures[f"switch_v{pair}_peak_v"] for pair in PAIRS)
+                print(f"{state}_{level_name(level)}_switch_peak_v = {switch:.3f}")
         point = transient.crossing(np.array(levels, dtype=float), np.array(compression), -1.0, rising=False)
         print(f"{state}_p1db_dbm = {point:.2f}")
 
     # device voltages beside the kit's limits
     for name, value in limits.items():
         print(f"{name.lower()}_v = {value:g}")
-    for state in STATES:
-        for level in STRESS_DBM:
+    for state in states:
+        margins = []
+        for level in LEVELS_DBM[state]:
             figures = results[state, level]
             worst = None
             for device in terminals:
                 for pair, (_, _, limit) in PAIRS.items():
                     value = figures[f"{device}_v{pair}_peak_v"]
-                    print(f"{state}_{level_name(level)}_{device}_v{pair}_peak_v = {value:.3f}")
+                    if level in STRESS_DBM:
+                        print(f"{state}_{level_name(level)}_{device}_v{pair}_peak_v = {value:.3f}")
                     margin = limits[limit] - value
                     if worst is None or margin < worst[0]:
                         worst = (margin, f"{device} v{pair}")
+            margins.append(worst[0])
             print(f"{state}_{level_name(level)}_margin_v = {worst[0]:.3f}")
             report(f"{state} gain, {level} dBm: least margin {worst[0]:.3f} V, {worst[1]}")
 
+        # input rating
+        highest = rating(LEVELS_DBM[state], margins)
+        if highest is None:
+            print(f"{state}_rating_above_dbm = {LEVELS_DBM[state][-1]:g}")
+            report(f"{state} gain: every pair within its limit up to {LEVELS_DBM[state][-1]:g} dBm")
+        else:
+            print(f"{state}_rating_dbm = {highest:.2f}")
+            report(f"{state} gain: the first pair reaches its limit at {highest:.2f} dBm")
 
 if __name__ == "__main__":
     try:

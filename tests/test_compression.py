@@ -92,7 +92,7 @@ def write_kit(folder, limits):
     return header
 
 
-def compression_run(tmp_path, monkeypatch, capsys, limits, knees=KNEES):
+def compression_run(tmp_path, monkeypatch, capsys, limits, knees=KNEES, argv=()):
     """Run main() on fake runs of the known curves and return its figures."""
     names = {f"{state}_{compression.level_name(level)}": (state, level)
              for state, levels in compression.LEVELS_DBM.items() for level in levels}
@@ -111,7 +111,8 @@ def compression_run(tmp_path, monkeypatch, capsys, limits, knees=KNEES):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setattr(compression, "simulate", simulate)
     monkeypatch.setattr(compression, "amplifier_wrapper", lambda run, cells: run / "lna.spice")
-    compression.main()
+    monkeypatch.setattr(compression, "bare_amplifier", lambda run, cells: run / "lna_bare.spice")
+    compression.main(list(argv))
     lines = capsys.readouterr().out.splitlines()
     return {name: float(value) for name, _, value in (line.partition(" = ") for line in lines)}
 
@@ -151,3 +152,26 @@ def test_ratings_refuse_a_missing_limit(tmp_path):
     with pytest.raises(MeasurementError, match="loads no cornerMOSlv.lib") as error:
         compression.ratings(header)
     print(error.value)
+
+
+def test_rating_between_levels():
+    levels = (-40.0, -25.0, -20.0, -15.0)
+    assert compression.rating(levels, (0.5, 0.2, -0.3, -0.6)) == pytest.approx(-23.0, abs=1e-9)
+    assert compression.rating(levels[::-1][::-1], (0.5, 0.4, 0.1, 0.05)) is None
+    print("margins 0.5, 0.2, -0.3 V at -40, -25, -20 dBm: rating -23 dBm")
+
+
+@pytest.mark.parametrize("levels, margins", [
+    ((-40.0, -25.0), (-0.1, -0.2)), ((-25.0, -40.0), (0.5, -0.2)), ((-40.0,), (0.5,)), ((-40.0, -25.0), (0.5,)),
+], ids=["over at the first level", "levels falling", "one level", "unequal lengths"])
+def test_rating_refuses(levels, margins):
+    with pytest.raises(MeasurementError) as error:
+        compression.rating(levels, margins)
+    print(error.value)
+
+
+def test_reference_without_blocks(tmp_path, monkeypatch, capsys):
+    figures = compression_run(tmp_path, monkeypatch, capsys, FLAT, argv=["--without-blocks"])
+    print({name: value for name, value in figures.items() if "p1db" in name or "rating" in name})
+    assert figures["high_p1db_dbm"] == pytest.approx(P1DB["high"], abs=0.01)
+    assert not any(name.startswith("low_") or "switch" in name for name in figures)
