@@ -27,9 +27,16 @@ Rload rfout 0 50
 .control
 set num_threads=1
 op
+let supply_ma = -1e3 * i(vdd)
+echo "supply_ma = $&supply_ma"
 ac lin 1 1.575G 1.575G
 let tank_per_volt = abs(v(xdut.tank)) / 0.5
+let ripple = v(vdd) / v(xdut.tank)
+let ripple_real = real(ripple)
+let ripple_imag = imag(ripple)
 echo "tank_per_volt = $&tank_per_volt"
+echo "ripple_real = $&ripple_real"
+echo "ripple_imag = $&ripple_imag"
 .endc
 
 .end

@@ -1,17 +1,19 @@
-* Attack and release of the detection
+* Attack or release of the detection in the amplifier
 
 .include @HEADER@
-.include @BIAS@
-.include @DETECTION@
+.include @AMPLIFIER@
+.include @PACKAGE@
 
 * select KLU
 .option klu
 
+* M1's gate bias
+Vgate standin_gate 0 @GATE@
+
 * supply, bias and enable
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 100u
+Vdd vddb 0 {vdd}
+Ibias vddb ibias 100u
 Ven en 0 {vdd}
-Xbias gate ibias en vdd 0 bias
 
 * drive the clock
 * 16.368 MHz with 1 ns edges from 50 ohm. The first rising edge is at 5 ns.
@@ -19,24 +21,28 @@ Xbias gate ibias en vdd 0 bias
 Vclock clock 0 pulse(0 {vdd} 5n 1n 1n {period/2-1n} {period})
 Rclock clock clk 50
 
-* drive the tank
-* The same source as the static run, ramped in dB
-Venvelope envelope 0 pwl(@ENVELOPE@)
-Bdrive drive 0 v = {vdd} + pow(10, v(envelope) / 20) * sin(2 * pi * 1.575e9 * time)
-Rtank drive tank 100
+* set the gain state
+Vgain gain_low 0 @GAIN_LOW@
 
-Xdetection tank clk over under ibias vdd 0 detection
+* ramp the RF on M1's gate in dB of 1 V
+Venvelope standin_envelope 0 pwl(@ENVELOPE@)
+
+* amplifier on its board, with the source at rest
+Xpkg boardin rfin rfout vddb vdd package
+Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
+Rsource boardin 0 50
+Rload rfout 0 50
 
 .control
 set num_threads=1
-save v(tank) v(clk) v(over) v(under)
+save v(xdut.tank) v(clk) v(over) v(under)
 tran 10p @STOP@ 0 52p
 * The steps at each corner of the envelope come within 1e-18 s, so write
 * enough digits to keep the times apart.
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(tank) v(clk) v(over) v(under)
+wrdata @NAME@.txt v(xdut.tank) v(clk) v(over) v(under)
 .endc
 
 .end

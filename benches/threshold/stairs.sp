@@ -1,35 +1,48 @@
-* Static levels of the detectors
+* Static levels of the detectors in the amplifier
 
 .include @HEADER@
-.include @BIAS@
-.include @DETECTOR@
+.include @AMPLIFIER@
+.include @PACKAGE@
+
+* select KLU
+.option klu
+
+* M1's gate bias
+Vgate standin_gate 0 @GATE@
 
 * supply, bias and enable
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 100u
+Vdd vddb 0 {vdd}
+Ibias vddb ibias 100u
 Ven en 0 {vdd}
-Xbias gate ibias en vdd 0 bias
 
-* drive the tank
-* A 1.575 GHz tone on VDD from 100 ohm, the tank's own impedance in the high
-* state at tt (99 - j9 ohm), in steps of @STEP_DB@ dB
-Venvelope envelope 0 pwl(@ENVELOPE@)
-Bdrive drive 0 v = {vdd} + pow(10, v(envelope) / 20) * sin(2 * pi * 1.575e9 * time)
-Rtank drive tank 100
+* hold the clock low and set the gain state
+* This copy of the amplifier has no comparators, so OVER and UNDER only
+* need a DC path.
+Vclock clk 0 0
+Vgain gain_low 0 @GAIN_LOW@
+Rover over 0 1meg
+Runder under 0 1meg
 
-* The detector comes first, so that it draws the same mismatch as in the ramp.
-Xdetector tank attack release ref ibias vdd 0 detector
+* step the RF on M1's gate
+* In dB of 1 V, @STEP_DB@ dB a stair
+Venvelope standin_envelope 0 pwl(@ENVELOPE@)
+
+* amplifier on its board, with the source at rest
+Xpkg boardin rfin rfout vddb vdd package
+Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
+Rsource boardin 0 50
+Rload rfout 0 50
 
 .control
 set num_threads=1
-save v(tank) v(attack) v(release) v(ref)
+save @VECTORS@
 tran 10p @STOP@ 0 52p
 * The steps at each corner of the envelope come within 1e-18 s, so write
 * enough digits to keep the times apart.
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata stairs.txt v(tank) v(attack) v(release) v(ref)
+wrdata @NAME@.txt @VECTORS@
 .endc
 
 .end

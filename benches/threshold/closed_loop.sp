@@ -1,0 +1,57 @@
+* Tone under the attack level with the controller acting
+
+.include @HEADER@
+.include @NETLIST@
+.include @LNA@
+.include @PACKAGE@
+.include @CONTROLLER@
+
+* select KLU
+* The deck has no .noise, which KLU breaks.
+.option klu
+
+* feed the supply and bias reference
+Vdd vddb 0 {vdd}
+Ibias vddb ibias 100u
+
+* drive EN
+* EN is low until 30 ns, which resets the controller to the high state.
+Ven enable 0 pwl(0 0 30n 0 31n {vdd})
+Ren enable en 1k
+
+* drive the clock
+* 16.368 MHz with 1 ns edges from 50 ohm. The first rising edge is at 5 ns.
+.param period={1/16.368meg}
+Vclock clock 0 pulse(0 {vdd} 5n 1n 1n {period/2-1n} {period})
+Rclock clock clk 50
+
+* run the controller in automatic mode with the shortest dwell
+Vmode1 mode1 0 0
+Vmode0 mode0 0 0
+Vdwell1 dwell1 0 0
+Vdwell0 dwell0 0 0
+Xcontrol clk en over under mode1 mode0 dwell1 dwell0 gain_low controller
+
+* apply the tone and load
+* @DBM@ dBm available from 50 ohm from @TONE_START@ s, after the
+* controller's first acting edge (the eighth after EN, 494 ns)
+Vtone tone 0 sin(0 @EMF@ 1.575g @TONE_START@)
+Rsource tone boardin 50
+Rload rfout 0 50
+
+Xpkg boardin rfin rfout vddb vdd package
+Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
+
+.save v(xdut.tank) v(clk) v(over) v(gain_low)
+
+.control
+set num_threads=1
+* keep the default time-step control
+* ngspice lowers trtol to 1 for XSPICE A devices, which doubles the run time.
+set xtrtol=7
+tran 1n @STOP@
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop.txt v(xdut.tank) v(clk) v(over) v(gain_low)
+.endc
+.end

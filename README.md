@@ -162,7 +162,7 @@ A row that is not met or not built, or a fault that is not caught, stands in `si
 | rf_low | deck `benches/rf_low.sp`, post `benches/rf_low_post.py` | both gain states with the switch gate set from a DC source through the driver: the step, the tank's step less the RFOUT step, and the low state's S11, S12, K, abs(delta) and NF |
 | function (gain-step part) | the same deck | the controller acting through d_cosim, CLK at 16.368 MHz through 50 ohm; GAIN_LOW and the OVER samples from the controller's first acting edge with the -40 dBm tone |
 | gain_step | command `benches/gain_step.py`, cells lna_core, ld_coil and ls_coil | a -20 dBm tone with the controller acting: the time from the tone's start to the switch gate's fall, and the gain after the step less the low state's S21 from an AC run in the same bench |
-| threshold | command `benches/threshold.py`, cells lna_core, ld_coil and ls_coil | the detectors and comparators driven from a source with the tank's impedance, a staircase and a ramp up and down; attack and release levels at the tank, referred to the input with the amplifier's own AC transfer in each state, and the hysteresis |
+| threshold | command `benches/threshold.py`, cells lna_core, ld_coil and ls_coil | the amplifier with its input stage stood in (lumped M1 and M2, M1's gate driven), on the package and the drawn coils: a staircase and a ramp in each state, attack and release levels at the tank, referred to the input with the whole amplifier's AC transfer in each state, and the hysteresis; at tt and ss_cold, nominal only, a tone 1 dB under the attack on the whole amplifier with the controller acting, and its OVER samples and GAIN_LOW |
 | controller, reset | command `benches/logic.py controller` or `reset`, no corners | the controller's self-checking testbench around a behavioural tank, detectors and comparators, and the reset test (no unknown output after EN low and high), in Icarus |
 | compression | command `benches/compression.py`, outside CI (no row) | input 1 dB compression point in both states and the peak device voltages of M1, M2 and the switch against the kit's ratings |
 | clock_harmonic | deck `benches/clock_harmonic.sp`, post `benches/clock_harmonic_post.py`, outside CI (no row) | the clock's harmonic at 96 x 16.368 MHz at RFOUT with no tone |
