@@ -224,10 +224,9 @@ def netlist_cells(text, names):
 def stand_in(run, netlist):
     """Write the amplifier with its input stage stood in, with and without comparators.
 
-    netlist is the text of the signed-off netlist.
-
     Every block but the input stage comes from ip/lna.spice and the files it
-    includes, and the coils that the signed-off netlist holds come from it.
+    includes, and the coils that the signed-off netlist (given as text)
+    holds come from it.
     The comparators are moved to the end of the lna subcircuit, so that every
     other device draws the same mismatch in the copy without them.
     """

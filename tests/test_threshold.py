@@ -376,3 +376,31 @@ def test_gate_bias_refuses_a_garbled_sweep():
     supply[100] = np.nan
     with pytest.raises(MeasurementError, match="finite"):
         threshold.gate_bias(gate, supply, 5.7e-3)
+
+
+# Stand-in amplifier
+
+def test_stand_in_keeps_the_amplifier_but_its_input_stage(tmp_path):
+    netlist = (CASES / "coil_cells.spice").read_text()
+    paths, nodes = threshold.stand_in(tmp_path, netlist)
+    full = paths["amplifier"].read_text()
+    static = paths["amplifier_static"].read_text()
+    print(full)
+    assert nodes["attack"][0] != nodes["release"][0]
+
+    # includes: the stand-in core, the netlist's coils and the other blocks of ip/
+    includes = [line.split()[1] for line in full.splitlines() if line.startswith(".include")]
+    assert str(tmp_path / "lna_core.spice") in includes
+    assert str(tmp_path / "drawn_cells.spice") in includes
+    assert not any(path.endswith(("ld_coil.spice", "ls_coil.spice")) for path in includes)
+    coils = (tmp_path / "drawn_cells.spice").read_text()
+    assert ".subckt ld_coil" in coils and ".subckt ls_coil" in coils and "inductor2 LA LB" not in coils
+    core = (tmp_path / "lna_core.spice").read_text()
+    assert f".include {tmp_path / 'input_stage.spice'}" in core
+    assert ".subckt input_stage TANK GATE SRC CASC VSS" in (tmp_path / "input_stage.spice").read_text()
+
+    # the comparators come last, and only in the full copy
+    body = full.split(".subckt lna ")[1].splitlines()[1:-1]
+    comparators = [line for line in body if line.split()[-1] == "comparator"]
+    assert len(comparators) == 2 and body[-2:] == comparators
+    assert static.split(".subckt lna ")[1].splitlines()[1:-1] == body[:-2]

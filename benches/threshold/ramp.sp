@@ -28,6 +28,8 @@ Vgain gain_low 0 @GAIN_LOW@
 Venvelope standin_envelope 0 pwl(@ENVELOPE@)
 
 * amplifier on its board, with the source at rest
+* The comparators stand last in this copy of the amplifier, so every other
+* device draws the same mismatch as in the staircase.
 Xpkg boardin rfin rfout vddb vdd package
 Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
 Rsource boardin 0 50

@@ -28,6 +28,8 @@ Runder under 0 1meg
 Venvelope standin_envelope 0 pwl(@ENVELOPE@)
 
 * amplifier on its board, with the source at rest
+* The comparators stand last in the ramp's copy of the amplifier, so every
+* device here draws the same mismatch as there.
 Xpkg boardin rfin rfout vddb vdd package
 Xdut rfin rfout ibias en clk gain_low over under vdd 0 lna
 Rsource boardin 0 50

@@ -74,6 +74,8 @@ The rows of the project's own for the gain-step mode, from the same run:
 | controller testbench failures (Icarus, RTL) | 0 | 0 | | |
 | unknown GAIN_LOW after EN low and high (Icarus, RTL) | 0 | 0 | | |
 
+The attack and hysteresis rows above come from the threshold bench as it was in that run, which drove the detectors and comparators alone from an ideal supply. The bench now measures in the amplifier's own environment (datasheet, Threshold bench) and reads an attack of -30.83 dBm and a hysteresis of 1.64 dB at tt, and -33.13 dBm and 1.52 dB at ss_cold, with the present detectors, so the hysteresis rows fail and stand in `signoff/pending`. Its closed-loop rows, a tone 1 dB under that attack on the whole amplifier with the controller acting, read no OVER sample and no step at either corner. These come from `signoff sim` of the threshold bench at each corner (2026-12-25); the mismatch samples and the other corners have not been run with the new bench.
+
 `make logic-netlist` ran both logic benches on the synthesised netlist in the same run with no failure and no unknown output. The transient gain readings (function, gain_step) sit about 0.2 dB under the AC figures at ngspice's default time-step control (Design failures, "Transient benches slowed by the controller").
 
 The coil rows come from the coil bench of each coil's configuration, on its extracted netlist. The IIP3 row is judged on the behavioural model, fitted at each corner on the extracted core and coils; the model holds neither the gain-step blocks' load on the tank nor the low state, and before the blocks were added its S21 error was at most 0.043 dB. The least K from 0.1 to 10 GHz now falls near 1.7 GHz at every corner and the greatest |delta| near 10 GHz. From 10 to 20 GHz the least K with the drawn coils is 3.42 (ss_hot, 11.3 GHz), a reported figure with no row; before the gain-step blocks it was 1.82 (ss_cold, 14.3 GHz). The extracted gate node is smaller than the schematic's, because the extracted devices carry pre_layout=0, so part of the gain comes from the extraction. The rf_schematic bench gives the schematic core with the same coils for comparison, and the gate bench (`signoff sim signoff/lna.toml gate --corner tt`, with `--schematic` for the schematic) gives the gate node's capacitance.

@@ -251,7 +251,35 @@ The rows of the gain-step mode are held at every sign-off corner and the thresho
 | hysteresis | 4.39 dB | 3 to 6 dB | threshold |
 | attack and hysteresis over 16 mismatch samples | -30.4 to -27.5 dBm, 3.26 to 5.64 dB | as above | threshold |
 
-In that run the function bench took 281 s at tt, gain_step 383 s, threshold 202 s and each of its 16 samples 193 to 238 s, with the benches of all corners side by side on 8 cores. The threshold bench reads the attack and release at the tank from a staircase and a slow ramp on the detectors and comparators alone, driven from a source with the tank's impedance, and refers them to the input with the amplifier's own AC transfer in each state from the same bench.
+In that run the function bench took 281 s at tt, gain_step 383 s, threshold 202 s and each of its 16 samples 193 to 238 s, with the benches of all corners side by side on 8 cores. The threshold figures of that run come from the threshold bench as it was then, which drove the detectors and comparators alone from an ideal supply through 100 ohm. The bench now measures in the amplifier's own environment (Threshold bench, below), and its figures differ.
+
+### Threshold bench
+
+The threshold bench finds the attack and release levels in the amplifier's own environment, with only the input stage stood in. M1 and M2 are each one lumped device of their full size in place of 120 fingers, and an ideal source drives M1's gate with a 1.575 GHz tone on a DC bias. The bias is set so that M1 carries the cascode's DC current of the whole amplifier's operating point at the same corner, which is the amplifier's supply current less that of the stand-in with M1 off. Everything else comes from the project's own files: the lna subcircuit of `ip/lna.spice` with its switch, driver, detectors and comparators wired as there, the core's bias, tank, divider and decoupling from their schematic files, the drawn Ld and Ls from the signed-off netlist, and the package with its bondwire and the 50 ohm load. The tone thus reaches the detectors through their taps and through the on-die VDD, as in the amplifier.
+
+Before it measures, the bench compares the stand-in's VDD ripple per volt of tank swing with that of the whole extracted amplifier in each state, and it stops if they differ by more than 10%. At tt they agree within 0.5% (0.0525 against 0.0523 V per volt in the high state, both 152 degrees from TANK, and 0.0847 against 0.0843 in the low state). The stand-in leaves out the tone on M1's gate, which reaches IBIAS through Rbig. In the whole amplifier IBIAS carries 0.07% of the tank's swing, against 5.2% on VDD.
+
+Each detector's static level comes from a staircase of 2 dB stairs of 150 ns with the clock held, the attack in the high state and the release in the low state. The comparators are left out of the staircase, because with the clock held they only load the detector outputs. The bench then ramps the tone at 1.6 dB/us across 1 dB either side of each static level with the comparators and the clock running, up in the high state until the first OVER and down in the low state until the first UNDER. It reads the tank's amplitude at those clock edges and refers it to the input with the whole amplifier's own AC transfer in each state. The comparators stand last in the copied subcircuit, so every other device draws the same mismatch in the staircase as in the ramp. The two states run side by side.
+
+At tt and ss_cold a nominal run ends with the whole extracted amplifier, the package and the controller acting through d_cosim. A tone 1 dB under the attack level just found starts at 500 ns, after the controller's first acting edge, and lasts 440 ns, five times the detector's time to 63% of a step. The rows closed_loop_over and closed_loop_gain_low hold the OVER samples at the rising clock edges from the tone's start, and whether GAIN_LOW rose, at 0.
+
+The figures below come from `signoff sim signoff/lna.toml threshold --corner tt --samples 0` and the same at ss_cold (2026-12-25), on the extracted core with the drawn coils and the present detectors. The detectors see the tank's swing on the die's VDD, so their attack lies about 2.2 dB below the one that the earlier bench read, and the hysteresis falls below the row's 3 dB at both corners. The design review (After the gain-step first cut, E8) asks the detection to reject that ripple, and until it does, the hysteresis and hysteresis_tt rows fail.
+
+| figure | tt | ss_cold |
+|---|---|---|
+| VDD ripple per volt of tank swing, high state, amplifier and stand-in | 0.0523, 0.0525 | 0.0483, 0.0485 |
+| VDD ripple per volt of tank swing, low state, amplifier and stand-in | 0.0843, 0.0847 | 0.0824, 0.0827 |
+| cascode current | 5.70 mA | 4.98 mA |
+| tank swing at the first OVER, high state (static level) | 163.9 mV (162.4 mV) | 125.7 mV (124.7 mV) |
+| tank swing at the first UNDER, low state (static level) | 33.6 mV (33.7 mV) | 25.0 mV (25.4 mV) |
+| attack level at the input | -30.83 dBm | -33.13 dBm |
+| release level at the input | -32.46 dBm | -34.65 dBm |
+| hysteresis | 1.64 dB | 1.52 dB |
+| closed-loop tone, and the tank's swing at its end | -31.83 dBm, 142.6 mV | -34.13 dBm, 108.7 mV |
+| OVER samples at the seven edges after the tone's start, GAIN_LOW | 0, 0 | 0, 0 |
+| run time, without and with the closed loop | 337 s, 999 s | 296 s, 834 s |
+
+The run time is read from the run folder, from the first file written to the last, with the other benches of the machine running beside it. A mismatch sample runs without the closed loop. Its two staircases and its two ramps each run side by side, so its CPU time lies between one and two times its time up to the closed loop. The whole runs took 1268 s of CPU at tt and 1043 s at ss_cold. The earlier bench took 202 s at tt in the CI run.
 
 ### Compression and device voltages
 

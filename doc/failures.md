@@ -213,3 +213,15 @@ The off switch conducts on the tank's positive peaks once they pass about 0.3 V 
 ## Gain-step blocks adding third-order products
 
 `make two-tone` (tt, extracted core with the drawn coils, GAIN_LOW held low, 2026-12-25) refused its figure: the third-order products rose by 3.46 dB per dB over -40, -35 and -30 dBm a tone, and the upper product at -30 dBm read -58.41 dBm, against +0.07 dBm of intercept and a slope of 2.78 before the blocks were added. Scratch copies of the run's netlist at -30 dBm a tone read -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either, so each block adds its share. The cause in the switch is the one under "Off switch clipping the tank in the high state": the two tones' common peaks pass VDD + |Vt|. In the detector, the release tap carries 0.82 of the tank to the source of a weak-inversion PMOS, whose current rises exponentially with it, so at these levels the detector rectifies and draws pulses of current from the tank through its tap. Not fixed. The intercepts at each level (-3.86, -2.14 and -6.21 dBm) stay above the specification's -12 dBm, which is judged on the model. A lower release tap with a larger trip ratio, or a source resistor that degenerates the detector, and the off switch's drain held below VDD, are the things to try; each changes the tank's load, so Cd and the thresholds move with it.
+
+## Threshold bench away from the amplifier's supply
+
+The threshold bench drove the detectors and comparators alone from an ideal supply through 100 ohm, and read the first OVER at 210.67 mV of tank swing (static level 207.74 mV), an attack of -28.64 dBm and a hysteresis of 4.39 dB (`signoff sim signoff/lna.toml threshold --corner tt --samples 0`, 2026-12-25, 222 s). The whole amplifier stepped at 164 mV. The tank's current returns through Ld to the on-die VDD, which the 1 nH bondwire and the decoupling leave with 0.052 V of ripple per volt of tank swing at 152 degrees from TANK in the high state, and 0.084 V per volt in the low state, where the PMOS switch also returns into VDD (ac runs of the whole extracted amplifier inside the new bench, tt). Every detector's gate is filtered to VDD and its source returns to VDD, so the detectors see that ripple, and the ideal supply hid it. The bench now keeps the amplifier's supply, package, tank and switch and stands in only for the input stage (Threshold bench in the datasheet). At tt it reads the first OVER at 163.87 mV (static level 162.44 mV) and the first UNDER at 33.58 mV, so the attack is -30.83 dBm, the release -32.46 dBm and the hysteresis 1.64 dB, below the row's 3 dB. A tone 1 dB under that attack (-31.83 dBm) on the whole amplifier with the controller acting gave no OVER sample at the seven edges after its start and left GAIN_LOW low. These figures come from `signoff sim signoff/lna.toml threshold --corner tt --samples 0` (2026-12-25). The same run at ss_cold reads the first OVER at 125.74 mV, an attack of -33.13 dBm, a release of -34.65 dBm and a hysteresis of 1.52 dB, and again no OVER sample and no step with the tone at -34.13 dBm. The detectors are not changed here, so the hysteresis rows now fail with them.
+
+## Current source in place of M1
+
+The first stand-in drove the tank with the cascode's DC current and a 1.575 GHz current from ideal sources at M2's source. Its low-state staircase stopped with "Timestep too small" at 2.25 us, the stair for -10 dBV at the tank, where the tone's amplitude (about 12 mA into 25.5 ohm) passed the 5.70 mA of DC current, so M2 cut off and nothing held its source (run of `benches/threshold.py` outside signoff with the tt header and netlist, 2026-12-25). A real M1 clips there instead. The stand-in now keeps M1 as one lumped device whose gate an ideal source drives, biased from a DC sweep so that it carries the amplifier's cascode current. This also lets the swapped-taps fault reach the release detector's crossing, near 0.2 V at the tank in the low state.
+
+## Threshold bench run time in the amplifier's environment
+
+With the amplifier around the detection, one microsecond of transient took 100 s at tt with the comparators and the clock running, against 55 s for the detection alone in the old ramp, because the package, the coils and the decoupling hold ngspice's time step near 19 ps against 33 ps. Without the comparators and with the clock held, 300 ns took 9 s against 28 s (scratch decks at tt, 2026-12-25). The staircase, which reads the detector outputs with the clock held, now leaves the comparators out, and they stand last in the copied subcircuit so that every other device draws the same mismatch in both decks. The two states' staircases and the two ramps each run side by side. The bench then took 337 s at tt and 296 s at ss_cold up to the closed loop, which added 662 s and 537 s, with other benches running beside it on the machine (the `signoff sim` runs named above). The whole runs took 1268 s and 1043 s of CPU. The part before the closed loop, which is all that a mismatch sample runs, was not timed apart in CPU, and with two decks side by side it lies between one and two times its time, against 222 s for the earlier bench at tt.
