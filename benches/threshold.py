@@ -70,6 +70,11 @@ ABOVE = 3.0
 SETTLE = 100e-9
 TOP = 4
 
+# The falling ramp starts from rest at its top, and a detector only a little
+# over its level took 190 ns to pass the reference there (swapped-taps fault,
+# tt), so that top is two periods longer.
+TOP_DOWN = TOP + 2
+
 # The crossing must come this many edges into its slow window, after the
 # detector has caught up with the fast part.
 LEAD_EDGES = 3
@@ -345,13 +350,13 @@ def ramp_up(attack):
 def ramp_down(release, top_level):
     """PWL points of the falling ramp, its top and its slow window.
 
-    The envelope starts at `top_level` for TOP clock periods, falls fast to
+    The envelope starts at `top_level` for TOP_DOWN clock periods, falls fast to
     WINDOW dB over the release level, slowly to WINDOW dB under it, and holds
     there for two periods.
     """
     if top_level < release + WINDOW + 1.0:
         raise MeasurementError(f"the top {top_level:.2f} dB lies too close to the release level {release:.2f} dB")
-    top = (0.0, TOP / CLOCK)
+    top = (0.0, TOP_DOWN / CLOCK)
     points = [(0.0, top_level), (top[1], top_level)]
 
     def go(level, rate):

@@ -207,6 +207,7 @@ def test_ramp_down_crosses_the_release_slowly():
     assert np.interp(window, times, levels) == pytest.approx([-59.5 + threshold.WINDOW, -59.5 - threshold.WINDOW])
     assert window[1] - window[0] == pytest.approx(2 * threshold.WINDOW / threshold.SLOW * 1e-6)
     assert top[0] == 0 < top[1] < window[0] < window[1] < times[-1]
+    assert top[1] == pytest.approx(threshold.TOP_DOWN / 16.368e6)
 
 
 def test_ramp_down_refuses_a_top_at_the_release():

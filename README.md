@@ -74,7 +74,7 @@ The rows of the project's own for the gain-step mode, from the same run:
 | controller testbench failures (Icarus, RTL) | 0 | 0 | | |
 | unknown GAIN_LOW after EN low and high (Icarus, RTL) | 0 | 0 | | |
 
-The attack and hysteresis rows above come from the threshold bench as it was in that run, which drove the detectors and comparators alone from an ideal supply. The bench now measures in the amplifier's own environment (datasheet, Threshold bench) and reads an attack of -30.83 dBm and a hysteresis of 1.64 dB at tt, and -33.13 dBm and 1.52 dB at ss_cold, with the present detectors, so the hysteresis rows fail and stand in `signoff/pending`. Its closed-loop rows, a tone 1 dB under that attack on the whole amplifier with the controller acting, read no OVER sample and no step at either corner. These come from `signoff sim` of the threshold bench at each corner (2026-12-25); the mismatch samples and the other corners have not been run with the new bench.
+The attack and hysteresis rows above come from the threshold bench as it was in that run, which drove the detectors and comparators alone from an ideal supply. The bench now measures in the amplifier's own environment (datasheet, Threshold bench) and reads an attack of -30.83 dBm and a hysteresis of 1.74 dB at tt, and -33.13 dBm and 1.52 dB at ss_cold, with the present detectors, so the hysteresis rows fail and stand in `signoff/pending`. Its closed-loop rows, a tone 1 dB under that attack on the whole amplifier with the controller acting, read no OVER sample and no step at either corner. The datasheet's Threshold bench section names the runs. The mismatch samples and the other corners have not been run through signoff with the new bench.
 
 `make logic-netlist` ran both logic benches on the synthesised netlist in the same run with no failure and no unknown output. The transient gain readings (function, gain_step) sit about 0.2 dB under the AC figures at ngspice's default time-step control (Design failures, "Transient benches slowed by the controller").
 

@@ -216,7 +216,7 @@ The off switch conducts on the tank's positive peaks once they pass about 0.3 V 
 
 ## Threshold bench away from the amplifier's supply
 
-The threshold bench drove the detectors and comparators alone from an ideal supply through 100 ohm, and read the first OVER at 210.67 mV of tank swing (static level 207.74 mV), an attack of -28.64 dBm and a hysteresis of 4.39 dB (`signoff sim signoff/lna.toml threshold --corner tt --samples 0`, 2026-12-25, 222 s). The whole amplifier stepped at 164 mV. The tank's current returns through Ld to the on-die VDD, which the 1 nH bondwire and the decoupling leave with 0.052 V of ripple per volt of tank swing at 152 degrees from TANK in the high state, and 0.084 V per volt in the low state, where the PMOS switch also returns into VDD (ac runs of the whole extracted amplifier inside the new bench, tt). Every detector's gate is filtered to VDD and its source returns to VDD, so the detectors see that ripple, and the ideal supply hid it. The bench now keeps the amplifier's supply, package, tank and switch and stands in only for the input stage (Threshold bench in the datasheet). At tt it reads the first OVER at 163.87 mV (static level 162.44 mV) and the first UNDER at 33.58 mV, so the attack is -30.83 dBm, the release -32.46 dBm and the hysteresis 1.64 dB, below the row's 3 dB. A tone 1 dB under that attack (-31.83 dBm) on the whole amplifier with the controller acting gave no OVER sample at the seven edges after its start and left GAIN_LOW low. These figures come from `signoff sim signoff/lna.toml threshold --corner tt --samples 0` (2026-12-25). The same run at ss_cold reads the first OVER at 125.74 mV, an attack of -33.13 dBm, a release of -34.65 dBm and a hysteresis of 1.52 dB, and again no OVER sample and no step with the tone at -34.13 dBm. The detectors are not changed here, so the hysteresis rows now fail with them.
+The threshold bench drove the detectors and comparators alone from an ideal supply through 100 ohm, and read the first OVER at 210.67 mV of tank swing (static level 207.74 mV), an attack of -28.64 dBm and a hysteresis of 4.39 dB (`signoff sim signoff/lna.toml threshold --corner tt --samples 0`, 2026-12-25, 222 s). The whole amplifier stepped at 164 mV. The tank's current returns through Ld to the on-die VDD, which the 1 nH bondwire and the decoupling leave with 0.052 V of ripple per volt of tank swing at 152 degrees from TANK in the high state, and 0.084 V per volt in the low state, where the PMOS switch also returns into VDD (ac runs of the whole extracted amplifier inside the new bench, tt). Every detector's gate is filtered to VDD and its source returns to VDD, so the detectors see that ripple, and the ideal supply hid it. The bench now keeps the amplifier's supply, package, tank and switch and stands in only for the input stage (Threshold bench in the datasheet). At tt it reads the first OVER at 163.87 mV (static level 162.44 mV) and the first UNDER at 33.58 mV, so the attack is -30.83 dBm, the release -32.46 dBm and the hysteresis 1.64 dB, below the row's 3 dB (1.74 dB after the change under "Swapped-taps fault stopped at the top of the falling ramp"). A tone 1 dB under that attack (-31.83 dBm) on the whole amplifier with the controller acting gave no OVER sample at the seven edges after its start and left GAIN_LOW low. These figures come from `signoff sim signoff/lna.toml threshold --corner tt --samples 0` (2026-12-25). The same run at ss_cold reads the first OVER at 125.74 mV, an attack of -33.13 dBm, a release of -34.65 dBm and a hysteresis of 1.52 dB, and again no OVER sample and no step with the tone at -34.13 dBm. The detectors are not changed here, so the hysteresis rows now fail with them.
 
 ## Current source in place of M1
 
@@ -224,4 +224,8 @@ The first stand-in drove the tank with the cascode's DC current and a 1.575 GHz 
 
 ## Threshold bench run time in the amplifier's environment
 
-With the amplifier around the detection, one microsecond of transient took 100 s at tt with the comparators and the clock running, against 55 s for the detection alone in the old ramp, because the package, the coils and the decoupling hold ngspice's time step near 19 ps against 33 ps. Without the comparators and with the clock held, 300 ns took 9 s against 28 s (scratch decks at tt, 2026-12-25). The staircase, which reads the detector outputs with the clock held, now leaves the comparators out, and they stand last in the copied subcircuit so that every other device draws the same mismatch in both decks. The two states' staircases and the two ramps each run side by side. The bench then took 337 s at tt and 296 s at ss_cold up to the closed loop, which added 662 s and 537 s, with other benches running beside it on the machine (the `signoff sim` runs named above). The whole runs took 1268 s and 1043 s of CPU. The part before the closed loop, which is all that a mismatch sample runs, was not timed apart in CPU, and with two decks side by side it lies between one and two times its time, against 222 s for the earlier bench at tt.
+With the amplifier around the detection, one microsecond of transient took 100 s at tt with the comparators and the clock running, against 55 s for the detection alone in the old ramp, because the package, the coils and the decoupling hold ngspice's time step near 19 ps against 33 ps. Without the comparators and with the clock held, 300 ns took 9 s against 28 s (scratch decks at tt, 2026-12-25). The staircase, which reads the detector outputs with the clock held, now leaves the comparators out, and they stand last in the copied subcircuit so that every other device draws the same mismatch in both decks. The two states' staircases and the two ramps each run side by side. The bench then took 337 s at tt and 296 s at ss_cold up to the closed loop, which added 662 s and 537 s, with other benches running beside it on the machine (the `signoff sim` runs named above). The whole runs took 1268 s and 1043 s of CPU. The part before the closed loop, which is all that a mismatch sample runs, was not timed apart in CPU, and with two decks side by side it lies between one and two times its time, against 222 s for the earlier bench at tt. After the falling ramp's top was lengthened, the part before the closed loop took 336 s and 613 s of CPU at tt, and one mismatch sample (the kit's mismatch libraries, seed 1005, run outside signoff) 390 s and 681 s of CPU, against 217 s of CPU for the earlier bench's whole run at tt.
+
+## Swapped-taps fault stopped at the top of the falling ramp
+
+With the taps swapped, the new bench stopped with "UNDER must be low at the top of the ramp, 122 to 244 ns". The falling ramp starts from rest at its top, in the low state, and there the release detector on the 0.128 tap sat only a little over its static level (390 mV at the tank against 281 mV), because M1 clips at that drive. UNDER was still high at the edge at 127.7 ns and low from 188.8 ns (run of `benches/threshold.py` outside signoff on a patched copy, with the tt header and netlist of the `signoff sim` run, 2026-12-25). The falling ramp's top now lasts six clock periods and only its second half is read. The patched copy then reads an attack of -45.05 dBm, a release of -14.24 dBm and a hysteresis of -30.81 dB at tt (the same kind of run). On the unpatched amplifier the longer top moved the first UNDER at tt by one clock edge, from 33.58 to 33.20 mV at the tank, and left the attack as it was.
