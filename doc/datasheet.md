@@ -263,7 +263,7 @@ Each detector's static level comes from a staircase of 2 dB stairs of 150 ns wit
 
 At tt and ss_cold a nominal run ends with the whole extracted amplifier, the package and the controller acting through d_cosim. A tone 1 dB under the attack level just found starts at 500 ns, after the controller's first acting edge, and lasts 440 ns, five times the detector's time to 63% of a step. The rows closed_loop_over and closed_loop_gain_low hold the OVER samples at the rising clock edges from the tone's start, and whether GAIN_LOW rose, at 0.
 
-The attack and the closed-loop figures come from `signoff sim signoff/lna.toml threshold --corner tt --samples 0` and the same at ss_cold (2026-12-25), on the extracted core with the drawn coils and the present detectors. The falling ramp's top was lengthened after those runs (Design failures, "Swapped-taps fault stopped at the top of the falling ramp"), so the release and the hysteresis come from the bench run again after that change, outside signoff, with the header and netlists of those runs and without the closed loop. The attack did not move. The detectors see the tank's swing on the die's VDD, so their attack lies about 2.2 dB below the one that the earlier bench read, and the hysteresis falls below the row's 3 dB at both corners. The design review (After the gain-step first cut, E8) asks the detection to reject that ripple, and until it does, the hysteresis and hysteresis_tt rows fail.
+The figures below come from `signoff sim signoff/lna.toml threshold --corner tt --samples 0` and the same at ss_cold (2026-12-25), on the extracted core with the drawn coils and the present detectors. The detectors see the tank's swing on the die's VDD, so their attack lies about 2.2 dB below the one that the earlier bench read, and the hysteresis falls below the row's 3 dB at both corners. The design review (After the gain-step first cut, E8) asks the detection to reject that ripple, and until it does, the hysteresis and hysteresis_tt rows fail.
 
 | figure | tt | ss_cold |
 |---|---|---|
@@ -277,10 +277,10 @@ The attack and the closed-loop figures come from `signoff sim signoff/lna.toml t
 | hysteresis | 1.74 dB | 1.52 dB |
 | closed-loop tone, and the tank's swing at its end | -31.83 dBm, 142.6 mV | -34.13 dBm, 108.7 mV |
 | OVER samples at the seven edges after the tone's start, GAIN_LOW | 0, 0 | 0, 0 |
-| run time without the closed loop, and its CPU time | 336 s, 613 s | 400 s, 697 s |
-| run time of the closed loop | 662 s | 537 s |
+| run time without the closed loop | 334 s | 323 s |
+| run time of the closed loop | 602 s | 559 s |
 
-Each run time is read with the other benches of the machine running beside it. A mismatch sample runs without the closed loop. The earlier bench took 202 s at tt in the CI run and 222 s (217 s of CPU) on the same machine as these runs.
+Each run time is read from the run folder, from the first file written to the last, with other benches running beside it on the machine. The whole runs took 1200 s of CPU at tt and 1117 s at ss_cold. A mismatch sample runs without the closed loop, and its two staircases and two ramps each run side by side, so it costs up to twice its time in CPU. The same bench run outside signoff took 613 s of CPU up to the closed loop at tt, and 681 s for one mismatch sample at tt (the kit's mismatch libraries, seed 1005). The earlier bench took 202 s at tt in the CI run and 222 s (217 s of CPU) on the same machine as these runs.
 
 ### Compression and device voltages
 
