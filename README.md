@@ -74,6 +74,8 @@ The rows of the project's own for the gain-step mode, from the same run:
 | controller testbench failures (Icarus, RTL) | 0 | 0 | | |
 | unknown GAIN_LOW after EN low and high (Icarus, RTL) | 0 | 0 | | |
 
+The attack and hysteresis rows above come from the threshold bench as it was in that run, which drove the detectors and comparators alone from an ideal supply. The bench now measures in the amplifier's own environment (datasheet, Threshold bench) and reads an attack of -30.83 dBm and a hysteresis of 1.74 dB at tt, and -33.13 dBm and 1.52 dB at ss_cold, with the present detectors, so the hysteresis rows fail and stand in `signoff/pending`. Its closed-loop rows, a tone 1 dB under that attack on the whole amplifier with the controller acting, read no OVER sample and no step at either corner. The datasheet's Threshold bench section names the runs. The mismatch samples and the other corners have not been run through signoff with the new bench.
+
 `make logic-netlist` ran both logic benches on the synthesised netlist in the same run with no failure and no unknown output. The transient gain readings (function, gain_step) sit about 0.2 dB under the AC figures at ngspice's default time-step control (Design failures, "Transient benches slowed by the controller").
 
 The coil rows come from the coil bench of each coil's configuration, on its extracted netlist. The IIP3 row is judged on the behavioural model, fitted at each corner on the extracted core and coils; the model holds neither the gain-step blocks' load on the tank nor the low state, and before the blocks were added its S21 error was at most 0.043 dB. The least K from 0.1 to 10 GHz now falls near 1.7 GHz at every corner and the greatest |delta| near 10 GHz. From 10 to 20 GHz the least K with the drawn coils is 3.42 (ss_hot, 11.3 GHz), a reported figure with no row; before the gain-step blocks it was 1.82 (ss_cold, 14.3 GHz). The extracted gate node is smaller than the schematic's, because the extracted devices carry pre_layout=0, so part of the gain comes from the extraction. The rf_schematic bench gives the schematic core with the same coils for comparison, and the gate bench (`signoff sim signoff/lna.toml gate --corner tt`, with `--schematic` for the schematic) gives the gate node's capacitance.
@@ -163,7 +165,7 @@ A row that is not met or not built, or a fault that is not caught, stands in `si
 | function (gain-step part) | the same deck | the controller acting through d_cosim, CLK at 16.368 MHz through 50 ohm; GAIN_LOW and the OVER samples from the controller's first acting edge with the -40 dBm tone |
 | gain_step | command `benches/gain_step.py`, cells lna_core, ld_coil and ls_coil | a -20 dBm tone with the controller acting: the time from the tone's start to the switch gate's rise, and the gain after the step less the low state's S21 from an AC run in the same bench |
 | recovery | command `benches/recovery.py`, cells lna_core, ld_coil and ls_coil | a -40 dBm tone with the controller acting, MODE 10 until the low state is held and 01 after: the time from the switch gate's fall to the gain's return within 0.5 dB of the high state's S21 from an AC run in the same bench |
-| threshold | command `benches/threshold.py`, cells lna_core, ld_coil and ls_coil | the detectors and comparators driven from a source with the tank's impedance, a staircase and a ramp up and down; attack and release levels at the tank, referred to the input with the amplifier's own AC transfer in each state, and the hysteresis |
+| threshold | command `benches/threshold.py`, cells lna_core, ld_coil and ls_coil | the amplifier with its input stage stood in (lumped M1 and M2, M1's gate driven), on the package and the drawn coils: a staircase and a ramp in each state, attack and release levels at the tank, referred to the input with the whole amplifier's AC transfer in each state, and the hysteresis; at tt and ss_cold, nominal only, a tone 1 dB under the attack on the whole amplifier with the controller acting, and its OVER samples and GAIN_LOW |
 | controller, reset | command `benches/logic.py controller` or `reset`, no corners | the controller's self-checking testbench around a behavioural tank, detectors and comparators, and the reset test (no unknown output after EN low and high), in Icarus |
 | compression | command `benches/compression.py`, outside CI (no row) | input 1 dB compression point in both states, the peak device voltages of M1, M2 and the switch against the kit's ratings, and at each level the switch's highest pair beside M2's drain-bulk |
 | clock_harmonic | deck `benches/clock_harmonic.sp`, post `benches/clock_harmonic_post.py`, outside CI (no row) | the clock's harmonic at 96 x 16.368 MHz at RFOUT with no tone |
