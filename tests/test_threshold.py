@@ -309,7 +309,7 @@ def test_detection_wiring_finds_the_comparators_inputs():
     assert comparators == ["Xover ATTACK REF CLK OVER IBIAS VDD VSS comparator",
                            "Xunder REF RELEASE CLK UNDER IBIAS VDD VSS comparator"]
     assert others[0] == "Xcore RFIN RFOUT IBIAS EN SRC TANK VDD VSS lna_core"
-    assert others[-1] == "Xdetector TANK ATTACK RELEASE REF IBIAS VDD VSS detector"
+    assert others[-1] == "Xdetector TANK ATTACK RELEASE REF GAIN_LOW IBIAS VDD VSS detector"
 
 
 def test_detection_wiring_follows_swapped_comparator_inputs():
