@@ -59,7 +59,11 @@ set num_threads=1
 set xtrtol=7
 
 * run from EN low to the end of the second window
-tran 1n 690n
+* limit the step to 250 ps
+* Before the tone the step grows between the clock edges, where the whole
+* amplifier with the controller stopped with "Timestep too small" (threshold
+* closed loop at tt, recovery at ff_cold).
+tran 1n 690n 0 250p
 
 * write the waveforms
 let isupply = -i(vdd)

@@ -51,7 +51,11 @@ set num_threads=1
 * which halved the tone's time step and doubled the run time. xtrtol keeps
 * the default of the decks without the controller.
 set xtrtol=7
-tran 1n @STOP@
+* limit the step to 250 ps
+* Before the tone the step grows between the clock edges, where the whole
+* amplifier with the controller stopped with "Timestep too small" (threshold
+* closed loop at tt, recovery at ff_cold).
+tran 1n @STOP@ 0 250p
 set wr_singlescale
 set wr_vecnames
 wrdata gain_step.txt v(rfout) v(clk) v(over) v(gain_low) v(xdut.switch)

@@ -49,7 +49,11 @@ set num_threads=1
 * keep the default time-step control
 * ngspice lowers trtol to 1 for XSPICE A devices, which doubles the run time.
 set xtrtol=7
-tran 1n @STOP@
+* limit the step to 250 ps
+* Before the tone the step grows between the clock edges, where the whole
+* amplifier with the controller stopped with "Timestep too small" (threshold
+* closed loop at tt, recovery at ff_cold).
+tran 1n @STOP@ 0 250p
 set wr_singlescale
 set wr_vecnames
 wrdata closed_loop.txt v(xdut.tank) v(clk) v(over) v(gain_low)
