@@ -1,5 +1,6 @@
 """Attack and release levels of the gain step."""
 
+import argparse
 import math
 import os
 import re
@@ -82,11 +83,10 @@ LEAD_EDGES = 3
 # cycles read about each clock edge for the tank's amplitude
 EDGE_CYCLES = 16
 
-# closed loop: corners, tone level under the attack, and timing
+# closed loop: tone level under the attack, and timing
 # The tone starts after the controller's first acting edge (494 ns) and runs
 # 440 ns, five times the detector's 85 ns to 63% of a step, so seven edges
 # see it.
-CLOSED_LOOP_CORNERS = ("tt", "ss_cold")
 UNDER_ATTACK_DB = 1.0
 TONE_START = 500e-9
 TONE_LENGTH = 440e-9
@@ -548,14 +548,19 @@ def environment(run, common, amplifier):
     return result
 
 
-def static_run(run, common, nodes, tank_per_gate):
+# each level's detector state and GAIN_LOW
+STATES = {"attack": ("high", "0"), "release": ("low", "{vdd}")}
+
+
+def static_run(run, common, nodes, tank_per_gate, names=("attack", "release")):
     """Levels at which each detector meets the reference, from a staircase in each state.
 
     Returns for the attack (high state) and the release (low state) the
     level of the RF on M1's gate in dB of 1 V and the tank's in dBV.
     """
     decks, levels = {}, {}
-    for name, state, gain_low in (("attack", "high", "0"), ("release", "low", "{vdd}")):
+    for name in names:
+        state, gain_low = STATES[name]
         levels[name] = STAIRS - 20 * math.log10(tank_per_gate[state])
         points = stair_envelope(levels[name], STAIR)
         vectors = ["v(xdut.tank)", *(f"v(xdut.{node.lower()})" for node in nodes[name])]
@@ -567,7 +572,8 @@ def static_run(run, common, nodes, tank_per_gate):
 
     result = {}
     read = READ_CYCLES / FREQUENCY
-    for name, state in (("attack", "high"), ("release", "low")):
+    for name in names:
+        state = STATES[name][0]
         plus, minus = (f"v(xdut.{node.lower()})" for node in nodes[name])
         data = read_wrdata(run / f"stairs_{state}.txt", ["v(xdut.tank)", plus, minus])
         time = data["scale"]
@@ -596,21 +602,23 @@ def static_run(run, common, nodes, tank_per_gate):
 
 
 def ramp_run(run, common, levels, vdd):
-    """Tank amplitudes at the first OVER going up and the first UNDER going down."""
+    """Tank amplitudes at the first OVER going up and, with a release level, the first UNDER going down."""
     up, up_window, up_top = ramp_up(levels["attack"][0])
-    down, down_top, down_window = ramp_down(levels["release"][0],
-                                            max(levels["attack"][0], levels["release"][0]) + ABOVE)
-    report(f"ramp: slow up {up_window[0] * 1e9:.0f} to {up_window[1] * 1e9:.0f} ns in the high state, "
-           f"slow down {down_window[0] * 1e9:.0f} to {down_window[1] * 1e9:.0f} ns in the low state")
-    simulate_pair(run, {
-        "ramp_high": fill("ramp.sp", {**common, "GAIN_LOW": "0", "NAME": "ramp_high",
-                                      "ENVELOPE": pwl(up), "STOP": f"{up[-1][0]:.6e}"}),
-        "ramp_low": fill("ramp.sp", {**common, "GAIN_LOW": "{vdd}", "NAME": "ramp_low",
-                                     "ENVELOPE": pwl(down), "STOP": f"{down[-1][0]:.6e}"})})
+    report(f"ramp: slow up {up_window[0] * 1e9:.0f} to {up_window[1] * 1e9:.0f} ns in the high state")
+    decks = {"ramp_high": fill("ramp.sp", {**common, "GAIN_LOW": "0", "NAME": "ramp_high",
+                                           "ENVELOPE": pwl(up), "STOP": f"{up[-1][0]:.6e}"})}
+    ramps = [("attack", "ramp_high", "over", up_top, up_window)]
+    if "release" in levels:
+        down, down_top, down_window = ramp_down(levels["release"][0],
+                                                max(levels["attack"][0], levels["release"][0]) + ABOVE)
+        report(f"ramp: slow down {down_window[0] * 1e9:.0f} to {down_window[1] * 1e9:.0f} ns in the low state")
+        decks["ramp_low"] = fill("ramp.sp", {**common, "GAIN_LOW": "{vdd}", "NAME": "ramp_low",
+                                             "ENVELOPE": pwl(down), "STOP": f"{down[-1][0]:.6e}"})
+        ramps.append(("release", "ramp_low", "under", down_top, down_window))
+    simulate_pair(run, decks)
 
     result = {}
-    for name, deck, signal, top, window in (("attack", "ramp_high", "over", up_top, up_window),
-                                            ("release", "ramp_low", "under", down_top, down_window)):
+    for name, deck, signal, top, window in ramps:
         data = read_wrdata(run / f"{deck}.txt", ["v(xdut.tank)", "v(clk)", "v(over)", "v(under)"])
         time = data["scale"]
         report(f"{deck}: read {time.size} time points up to {time[-1] * 1e9:.1f} ns")
@@ -657,7 +665,12 @@ def closed_loop(run, common, attack_dbm, vdd):
             "closed_loop_over_samples": samples, "closed_loop_gain_low": gain_low}
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--closed-loop", action="store_true",
+                        help="find the attack alone, then run the whole amplifier with a tone under it")
+    arguments = parser.parse_args(argv)
+
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
@@ -666,6 +679,12 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     package = ROOT / "benches" / "package.spice"
     report(f"corner {corner}, {vdd} V, {'mismatch seed ' + sample if sample else 'nominal'}, folder {run}")
+
+    # refuse a closed loop on a mismatch sample
+    # Its whole amplifier orders the devices otherwise than the stand-in, so
+    # it would not draw the same mismatch.
+    if arguments.closed_loop and sample:
+        raise MeasurementError("the closed loop runs on nominal corners only")
 
     # tank transfer of the amplifier in both states
     text = Path(netlist).read_text()
@@ -681,12 +700,13 @@ def main():
     common["GATE"] = f"{place['gate']:.6f}"
 
     # static and ramped levels
-    levels = static_run(run, common, nodes, {state: place[state]["tank_per_gate"] for state in ("high", "low")})
+    names = ("attack",) if arguments.closed_loop else ("attack", "release")
+    levels = static_run(run, common, nodes, {state: place[state]["tank_per_gate"] for state in ("high", "low")},
+                        names)
     ramp = ramp_run(run, common, levels, vdd)
 
     # refer both to the input
     attack_dbm = input_dbm(ramp["attack"][0], amplifier["high"]["transfer"])
-    release_dbm = input_dbm(ramp["release"][0], amplifier["low"]["transfer"])
     figures = {
         "tank_high_per_volt": amplifier["high"]["transfer"],
         "tank_low_per_volt": amplifier["low"]["transfer"],
@@ -699,26 +719,22 @@ def main():
     for state in ("high", "low"):
         figures[f"vdd_ripple_{state}"] = abs(amplifier[state]["ripple"])
         figures[f"vdd_ripple_{state}_error"] = ripple_mismatch(place[state]["ripple"], amplifier[state]["ripple"])
-    for name in ("attack", "release"):
+    for name in names:
         figures[f"static_{name}_tank_mv"] = 1e3 * 10 ** (levels[name][1] / 20)
         figures[f"{name}_tank_mv"] = ramp[name][0] * 1e3
     figures["attack_past_static_db"] = 20 * math.log10(ramp["attack"][0]) - levels["attack"][1]
-    figures["release_past_static_db"] = levels["release"][1] - 20 * math.log10(ramp["release"][0])
-    figures["edge_step_db"] = max(ramp["attack"][1], ramp["release"][1])
     figures["attack_dbm"] = attack_dbm
-    figures["release_dbm"] = release_dbm
-    figures["hysteresis_db"] = attack_dbm - release_dbm
-
-    # run the closed loop
-    # Only nominal runs at its corners: a mismatch sample of the detection
-    # would need the same draw in the whole amplifier, which orders its
-    # devices differently.
-    if corner in CLOSED_LOOP_CORNERS and not sample:
+    if arguments.closed_loop:
         figures.update(closed_loop(run, whole, attack_dbm, vdd))
+    else:
+        release_dbm = input_dbm(ramp["release"][0], amplifier["low"]["transfer"])
+        figures["release_past_static_db"] = levels["release"][1] - 20 * math.log10(ramp["release"][0])
+        figures["edge_step_db"] = max(ramp["attack"][1], ramp["release"][1])
+        figures["release_dbm"] = release_dbm
+        figures["hysteresis_db"] = attack_dbm - release_dbm
 
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-
 
 if __name__ == "__main__":
     try:

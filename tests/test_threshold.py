@@ -405,3 +405,12 @@ def test_stand_in_keeps_the_amplifier_but_its_input_stage(tmp_path):
     comparators = [line for line in body if line.split()[-1] == "comparator"]
     assert len(comparators) == 2 and body[-2:] == comparators
     assert static.split(".subckt lna ")[1].splitlines()[1:-1] == body[:-2]
+
+
+def test_closed_loop_refuses_a_mismatch_sample(tmp_path, monkeypatch):
+    for name, value in (("DIR", tmp_path), ("VDD", "1.2"), ("CORNER", "tt"), ("SEED", "10001"),
+                        ("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    with pytest.raises(MeasurementError, match="nominal corners only") as error:
+        threshold.main(["--closed-loop"])
+    print(error.value)

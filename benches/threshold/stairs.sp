@@ -4,8 +4,13 @@
 .include @AMPLIFIER@
 .include @PACKAGE@
 
-* select KLU
-.option klu
+* select KLU and widen the truncation error
+* The tank rings, so at the default trtol of 7 the step fell to about 22 ps
+* against tmax 52 ps. With trtol 50 the ramp at tt took half the time and
+* its first OVER came at 208.73 mV of tank swing against 208.97 mV. Gear's
+* damping then lowers the tank's swing for a given drive, so the crossing
+* comes later in time, but the bench reads the swing that the detectors see.
+.option klu trtol=50
 
 * M1's gate bias
 Vgate standin_gate 0 @GATE@
