@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second set of cases (S1, S2) came later from reading the plan, and a second round on the layout, gain and model plan gave L1 to L4. A third round on the drawn spirals and the gain-step mode gave G1 to G5, and a reading of the landed design with the drawn spirals gave D1 and D2. The table gives each case, its severity, the fix in the design and the test or run that covers it. Where the covering run belongs to later work (layout, model, the gain-step mode), the row says so.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second set of cases (S1, S2) came later from reading the plan, and a second round on the layout, gain and model plan gave L1 to L4. A third round on the drawn spirals and the gain-step mode gave G1 to G5, and a reading of the landed design with the drawn spirals gave D1 and D2. A reading of the gain-step mode's first cut with scratch runs gave E1 to E8, and the review of the changed plan gave H1 to H5. The table gives each case, its severity, the fix in the design and the test or run that covers it. Where the covering run belongs to later work (layout, model, the gain-step mode), the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,68 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - The review's run with both coils' series resistance scaled to Palace's Q kept every row at ss_hot and ff_hot_1v08 (its figures are in the review, not rerun here). The fix is a recorded variant with the coils at Palace's Q at those two corners, and the datasheet calls the lower Q cautious only for NF and the Q rows.
      - Not covered yet: the variant is not built. It is a recorded run beside the rows, not a row, so no pending row stands for it.
+   * - E1
+     - The off gain switch clips the tank in the high state. A 200 ohm rppd across the MIM held the PMOS's drain at VDD, so its channel conducted once the tank swung about 0.3 V above VDD, and the high state's input P1dB fell to -18.1 dBm.
+     - serious
+     - The switch node sits behind the MIM at half supply through two 60 kohm rppd, with no DC path to the tank or a rail, and the switch is a 176 um sg13_lv_nmos to VSS behind 16.7 ohm of rppd and a 4.8 pF MIM. The driver has two inversions. The switch's pairs stay under M2's drain-bulk at every level of the compression bench.
+     - rf_low bench, row gain_step at every corner; recovery bench, row recovery at tt, ss_cold and ff_cold; two_tone bench, row iip3_transistor_tt; ``make compression`` at tt and ff_cold against ``compression_bare``, recorded in the datasheet
+   * - E2
+     - The release detector, driven at its source by 0.82 of the tank, rectifies in the high state and returns third-order products into the tank (about -63.6 dBm at RFOUT against -70.85 dBm without the blocks, two -30 dBm tones).
+     - serious
+     - In the high state the release detector is turned off: its gate goes to the detectors' supply and its source resistor to the bias line, 0.6 V past its bias. Every source-resistor leg carries an equal PMOS that is on, so the legs still match.
+     - two_tone bench, row iip3_transistor_tt, which refuses a slope outside 3 +- 0.3; ``make two-tone-reference`` for the products without the blocks, recorded in the datasheet
+   * - E3
+     - A MODE change between 00 and 11 whose bits straddle a clock edge shows 01 or 10 for one clock, and the controller acts on it for a whole dwell.
+     - serious
+     - Not fixed yet: a forced code is to act only once the synchronised code has held for two edges.
+     - Not covered yet; the skewed-bit cases of the controller bench come with the fix
+   * - E4
+     - The gain-step rows never met crossed passives. The step read 11.45 dB at ss_bcs_hot and 12.76 dB at ff_wcs_cold.
+     - minor
+     - The step's spread over the sign-off corners and the crossings was measured with the new switch (Design failures, "Step spread against the hysteresis's centre"). The gain-step benches are not yet part of ``make crossings``.
+     - rf_low at the nine corners (recorded in Design failures); not covered yet for gain_step and threshold at the crossings
+   * - E5
+     - The step_match row reads 0.000 dB by construction, and the swapped divider has no row that it fails.
+     - minor
+     - Not fixed yet: the row is to be replaced by the tank's swing before and after the step, and a row for S22 in the high state is to catch the swapped divider.
+     - Not covered yet; the swapped-divider fault stays a listed miss in ``signoff/pending``
+   * - E6
+     - The low state's S22 collapses to about -1.5 dB, because the shunt lowers the tank's source impedance that the fixed divider transforms.
+     - minor
+     - No fix in this architecture; the low state's S22 is to be reported with what it means for a filter after the amplifier.
+     - Not covered yet
+   * - E7
+     - The settle window may end before the detectors' bias has settled when EN rises just before a clock edge.
+     - minor
+     - Not fixed yet: the function bench is to place EN at the worst phase.
+     - Not covered yet
+   * - E8
+     - The threshold bench read the attack at 207.7 mV of tank swing, but the whole amplifier stepped at 164 mV. The tank's RF on the on-die VDD reached every detector's gate and source, and REF rose about 34 mV when a tone started.
+     - serious
+     - The detectors, their bias diode, gate caps, source resistors and bodies run from VDET, 1 kohm of rppd and 6 pF from VDD, so they measure the tank against VSS as RFOUT does. REF's jump came from the UNDER comparator's preamp, which RELEASE drove hard in the high state; with the release detector off there, RELEASE stays at VSS. The threshold bench now runs in the amplifier's own environment, with only the input stage stood in.
+     - threshold bench, rows attack, hysteresis and hysteresis_tt at every corner and over 16 mismatch samples; closed_loop bench, rows closed_loop_over and closed_loop_gain_low at tt and ss_cold
+   * - H1
+     - Holding the release detector's source with a switch of a few ohm puts 176 fF on SB and pulls the release ratio from 0.82 to 0.49.
+     - serious
+     - The switch of the plan (about 30 um from SB to VDD) was tried and loaded the tank with 683 uS and 348 fF at tt. The release detector is turned off instead (E2), which leaves its tap as it was and lowers the taps' load in the high state to 45 fF.
+     - threshold bench, rows hysteresis and hysteresis_mismatch; two_tone bench
+   * - H2
+     - The hysteresis window is narrower than its spread: about 1 dB of step spread over corners and crossings plus 2.4 dB of mismatch fills the 3 to 6 dB row.
+     - serious
+     - The shunt's resistance is about its reactance, so the MIM's and the rppd's corners cancel. The step is centred near 12.2 dB at tt, where the taps leave about 4.2 dB of hysteresis. The spread over the nine corners is 0.79 dB against the aim of 0.7 dB.
+     - rf_low bench, row gain_step; threshold bench, row hysteresis_mismatch (16 samples at tt); the mismatch run at the crossing with the least hysteresis comes with the crossings
+   * - H3
+     - The transistor two-tone row would sit 0.08 from its own slope check, because the core alone fitted 2.78 over -40 to -30 dBm.
+     - serious
+     - The levels moved to -45, -40 and -35 dBm, where the core alone fits 2.99, after the floor there was checked (Design failures, "Two-tone slope of the core alone"). The post script refuses a level whose time steps leave the deck's largest step.
+     - two_tone bench, row iip3_transistor_tt; ``make two-tone-reference``
+   * - H4
+     - CI would pass 30 minutes with a new configuration, the flow and the transistor two-tone.
+     - minor
+     - The two-tone runs one deck a level side by side, the threshold bench's staircase and ramps run at trtol 50, and the closed loop is a bench of its own at two corners, so the swapped-taps fault and the mismatch samples don't carry it.
+     - the clean-clone ``.ci/run``, whose time is recorded in the README
+   * - H5
+     - DWELL has the straddle that E3 found in MODE.
+     - minor
+     - Not fixed yet: a new DWELL code is to act only once it has held for two edges.
+     - Not covered yet; the skewed-bit cases of the controller bench come with the fix

@@ -6,10 +6,12 @@
 
 * select KLU and widen the truncation error
 * The tank rings, so at the default trtol of 7 the step fell to about 22 ps
-* against tmax 52 ps. With trtol 50 the ramp at tt took half the time and
-* its first OVER came at 208.73 mV of tank swing against 208.97 mV. Gear's
-* damping then lowers the tank's swing for a given drive, so the crossing
-* comes later in time, but the bench reads the swing that the detectors see.
+* against tmax 52 ps. With trtol 50 the bench at tt took half the CPU time,
+* its static levels moved by 0.06 dB at most, and its first OVER and first
+* UNDER came at 211.25 and 31.53 mV of tank swing against 208.97 and
+* 31.73 mV, one clock edge of the ramp each. Gear's damping lowers the
+* tank's swing for a given drive, so the crossings come later in time, but
+* the bench reads the swing that the detectors see.
 .option klu trtol=50
 
 * M1's gate bias
