@@ -269,3 +269,19 @@ With the amplifier around the detection, one microsecond of transient took 100 s
 ## Swapped-taps fault stopped at the top of the falling ramp
 
 With the taps swapped, the new bench stopped with "UNDER must be low at the top of the ramp, 122 to 244 ns". The falling ramp starts from rest at its top, in the low state, and there the release detector on the 0.128 tap sat only a little over its static level (390 mV at the tank against 281 mV), because M1 clips at that drive. UNDER was still high at the edge at 127.7 ns and low from 188.8 ns (run of `benches/threshold.py` outside signoff on a patched copy, with the tt header and netlist of the `signoff sim` run, 2026-12-25). The falling ramp's top now lasts six clock periods and only its second half is read. The patched copy then reads an attack of -45.05 dBm, a release of -14.24 dBm and a hysteresis of -30.81 dB at tt (the same kind of run). On the unpatched amplifier the longer top moved the first UNDER at tt by one clock edge, from 33.58 to 33.20 mV at the tank, and left the attack as it was.
+
+## Step spread against the hysteresis's centre
+
+The NMOS switch with a 5.4 pF MIM stepped 12.68 dB at tt with a spread of 0.65 dB over the nine corners. The hysteresis is the taps' ratio (about 16.4 dB with the detector as merged) less the step, so it would fall to about 3.8 dB at tt, and the first cut's mismatch tail of 1.1 dB under nominal would take the 16 samples under the row's 3 dB. A 5.0 pF MIM stepped 12.36 dB at tt with the present detector, whose taps load the tank less in the high state (`signoff sim signoff/lna.toml rf_low --corner tt`, 2026-12-25). A 4.8 pF MIM (56.6 um) steps 12.19 dB at tt, 11.82 at ss_hot, 12.38 at ss_cold and 12.17 at ff_cold, and 11.63 (ff_hot_1v08), 12.20 (ss_bcs_cold), 11.76 (ss_bcs_hot), 12.42 (ff_wcs_cold) and 11.86 dB (ff_wcs_hot) at the crossings (`signoff sim` of rf_low at each corner, the crossings through `crossings/lna.toml`, 2026-12-25). The spread over the nine corners is 0.79 dB, over the aim of 0.7 dB, and 0.56 dB over the sign-off corners. The MIM stays at 4.8 pF, because the hysteresis rows gate and the spread is an aim. Keeping the 5.4 pF MIM and raising the release tap by about 0.5 dB (a larger Cb, which sits in series with the detector's small node and adds little load) would hold both, and was not tried here.
+
+## Threshold bench held to short steps by the tank
+
+In the amplifier's environment the threshold bench took about 610 s of CPU a run at tt, against about 210 s on the detection alone. Its staircases and ramps ran at an average step of 18 to 26 ps against their tmax of 52 ps, because the ringing tank held the truncation error. Relative tolerance 1e-3 in a copy of the rising ramp at tt put the first OVER 490 ns later, outside the slow window, since 0.1% of the supply is a few percent of the 33 mV between a detector and the reference. trtol 20 and 50 read the first OVER at 209.79 and 208.73 mV of tank swing against 208.97 mV, later in time because Gear's damping lowers the tank's swing for a given drive. The staircase and ramp decks now run at trtol 50. The whole bench at tt then read 211.25 mV for the first OVER and 31.53 mV for the first UNDER against 208.97 and 31.73 mV, one clock edge of the ramp each, and its decks took 41 s and 73 s for the staircases and about 94 s for the ramps, against 96, 150 and 174 s (`signoff sim signoff/lna.toml threshold --corner tt`, 2026-12-25, both runs beside other benches).
+
+## Closed loop stopped at a clock edge
+
+The threshold bench's closed loop at tt stopped with "Timestep too small" at 402 ns, before its tone, once the NMOS switch and the new detector were in place (`signoff sim signoff/lna.toml threshold --corner tt`, 2026-12-25). Before a tone ngspice lets the step grow between the clock edges, as in the recovery bench at ff_cold. Every transient with the controller (function, gain_step, the closed loop and recovery) now limits its step to 250 ps.
+
+## Closed loop carried by the swapped-taps fault
+
+The closed loop ran at the end of the threshold bench's nominal runs at tt and ss_cold, about 600 s of the whole amplifier each. The swapped-taps fault reruns the hysteresis_tt row, so it would have run the closed loop again after the rows, alone at the end of CI. The closed loop is now a bench of its own (closed_loop, the same command with `--closed-loop`), which finds the attack from the high state's staircase and ramp alone and then runs the whole amplifier. The threshold bench, its mismatch samples and the fault run without it.
