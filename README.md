@@ -120,7 +120,7 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 wit
 
 | command | what it does |
 |---|---|
-| `make` | builds the Python environment, runs the rf, rf_schematic and function benches at tt and prints the table |
+| `make` | builds the Python environment, draws the core and coils, compiles the controller, runs the rf, rf_schematic and function benches at tt and prints the table |
 | `make test` | runs the measurement tests on real ngspice decks |
 | `make signoff` | runs `signoff run signoff/lna.toml`, every bench at every corner |
 | `make layout` | draws the core and both coils into `build/gds/` with `$PYTHON_EXE` (KLayout's Python, which loads the kit's PCells), and writes the coils' netlists from their GDS into `build/coils/` |
@@ -131,11 +131,12 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 wit
 | `make s2p` | runs the rf bench at the four corners into `build/rf/` and writes `build/s2p/lna_CORNER.s2p` from each (about 1 minute with `-j2`) |
 | `make noise-table` | prints each device group's share of the output noise at tt from the rf run, with `doc/noise_table.py` |
 | `make plots` | draws the rf plots `doc/rf_*.png` from the same runs with `doc/plots.py` |
-| `make two-tone` | draws the core and runs the two_tone bench on it at tt, outside CI (about 10 minutes on one core) |
+| `make two-tone` | draws the core and runs the two_tone bench at tt, the three levels side by side, as CI does |
+| `make two-tone-reference` | runs the same levels with the gain-step blocks left out (two_tone_bare), outside CI |
 | `make rtl` | compiles `rtl/gain_control.sv` with Icarus into `build/rtl/gain_control.vvp`, which the transistor benches load through d_cosim |
 | `make synth` | synthesises the controller with Yosys (`read_slang`) to the kit's standard cells (`rtl/synth.tcl`) and fails on a latch, an unmapped cell or an x or z constant in the netlist |
 | `make logic-netlist` | runs the controller's testbench and reset test on the synthesised netlist with the kit's cell models |
-| `make compression` | input 1 dB compression point in both gain states and the peak device voltages against the kit's ratings at tt, outside CI (about 25 minutes, two runs at a time) |
+| `make compression` | input 1 dB compression point in both gain states, the peak device voltages against the kit's ratings and each state's input rating at tt and ff_cold, beside the high state without the gain-step blocks (compression_bare), outside CI |
 | `make clock-harmonic` | the clock's harmonic at 1571.33 MHz at RFOUT from a transient with no tone at tt, outside CI |
 
 `.ci/run` installs the Python environment into the clone (`requirements.txt` pins numpy, scipy, scikit-rf, pandas, matplotlib, pytest and the klayout package that the strap script reads the GDS with), calls `make test` and `make layout`, builds and synthesises the controller (`make rtl`, `make synth`, `make logic-netlist`), then runs `signoff run` on each configuration in `signoff/` and prints the open items.
@@ -160,19 +161,20 @@ A row that is not met or not built, or a fault that is not caught, stands in `si
 | rules | command `layout/rule_measures.py` | LU.b distance and wide-line spaces on the GDS |
 | function | deck `benches/function.sp`, post `benches/function_post.py` | idle current with EN low, enable time, gain of a -40 dBm tone over two 63-cycle windows, power |
 | model | command `benches/model.py`, cells lna_core, ld_coil and ls_coil | the model's fitted parameters with each coil's pi, its S21 against the extracted transistors' (`s21_error_db`) and its IIP3 from a two-tone transient (`iip3_dbm`) |
-| two_tone | deck `benches/two_tone.sp`, post `benches/two_tone_post.py` | IIP3 and the fitted slopes from tones at 1.575 and 1.585 GHz, on transistors at tt, outside CI (no row) |
+| two_tone | command `benches/two_tone.py`, cells lna_core, ld_coil and ls_coil | IIP3 and the fitted slopes from tones at 1.575 and 1.585 GHz in the high state, one deck a level from `benches/two_tone/level.sp`, measured by `benches/two_tone_post.py`; `two_tone_bare` runs the same without the gain-step blocks |
 | rf_low | deck `benches/rf_low.sp`, post `benches/rf_low_post.py` | both gain states with the switch gate set from a DC source through the driver: the step, the tank's step less the RFOUT step, and the low state's S11, S12, K, abs(delta) and NF |
 | function (gain-step part) | the same deck | the controller acting through d_cosim, CLK at 16.368 MHz through 50 ohm; GAIN_LOW and the OVER samples from the controller's first acting edge with the -40 dBm tone |
 | gain_step | command `benches/gain_step.py`, cells lna_core, ld_coil and ls_coil | a -20 dBm tone with the controller acting: the time from the tone's start to the switch gate's rise, and the gain after the step less the low state's S21 from an AC run in the same bench |
 | recovery | command `benches/recovery.py`, cells lna_core, ld_coil and ls_coil | a -40 dBm tone with the controller acting, MODE 10 until the low state is held and 01 after: the time from the switch gate's fall to the gain's return within 0.5 dB of the high state's S21 from an AC run in the same bench |
 | threshold | command `benches/threshold.py`, cells lna_core, ld_coil and ls_coil | the amplifier with its input stage stood in (lumped M1 and M2, M1's gate driven), on the package and the drawn coils: a staircase and a ramp in each state, attack and release levels at the tank, referred to the input with the whole amplifier's AC transfer in each state, and the hysteresis; at tt and ss_cold, nominal only, a tone 1 dB under the attack on the whole amplifier with the controller acting, and its OVER samples and GAIN_LOW |
+| closed_loop | command `benches/threshold.py --closed-loop`, cells lna_core, ld_coil and ls_coil | the attack found as the threshold bench finds it, then the whole amplifier with the controller acting and a tone 1 dB under it from 500 ns: the OVER samples and whether GAIN_LOW rose, at tt and ss_cold |
 | controller, reset | command `benches/logic.py controller` or `reset`, no corners | the controller's self-checking testbench around a behavioural tank, detectors and comparators, and the reset test (no unknown output after EN low and high), in Icarus |
-| compression | command `benches/compression.py`, outside CI (no row) | input 1 dB compression point in both states, the peak device voltages of M1, M2 and the switch against the kit's ratings, and at each level the switch's highest pair beside M2's drain-bulk |
+| compression | command `benches/compression.py`, outside CI (no row); `compression_bare` adds `--without-blocks` | input 1 dB compression point in both states, the peak device voltages of M1, M2 and the switch against the kit's ratings, and at each level the switch's highest pair beside M2's drain-bulk |
 | clock_harmonic | deck `benches/clock_harmonic.sp`, post `benches/clock_harmonic_post.py`, outside CI (no row) | the clock's harmonic at 96 x 16.368 MHz at RFOUT with no tone |
 
 NF is computed as F = 1 + v_n,in^2 / (4 k T0 Rs) at T0 = 290 K from the input-referred noise of `.noise`, with a noiseless source and load, so it follows its definition at every corner.
 
-The two_tone bench drives two equal tones at 1.575 and 1.585 GHz through 50 ohm and the board, at -40, -35 and -30 dBm available power per tone, one transient per level. Each level is measured from 100 to 300 ns, which holds whole cycles of both tones and of both third-order products (1.565 and 1.595 GHz). The output level of a level is the mean in dB of the two tones, and its IM3 level is the larger of the two products. IIP3 is the mean over the levels of P_in + (P_out - P_IM3) / 2, and the post script refuses the sweep unless the fitted slopes lie within 0.15 of 1 and 0.3 of 3.
+The two_tone bench drives two equal tones at 1.575 and 1.585 GHz through 50 ohm and the board, at -45, -40 and -35 dBm available power per tone, one transient per level, with the three levels side by side. Each level is measured from 100 to 300 ns, which holds whole cycles of both tones and of both third-order products (1.565 and 1.595 GHz). The output level of a level is the mean in dB of the two tones, and its IM3 level is the larger of the two products. IIP3 is the mean over the levels of P_in + (P_out - P_IM3) / 2. The post script refuses the sweep unless the fitted slopes lie within 0.15 of 1 and 0.3 of 3, and refuses a level unless 80% of its time steps in the window sit at the deck's largest step, because a step that follows the two tones' beat puts spurs on the product frequencies (Design failures, "Two-tone slope of the core alone").
 
 ## Drawn core
 
