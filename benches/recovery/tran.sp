@@ -53,10 +53,11 @@ set num_threads=1
 * which halves the tone's time step. xtrtol keeps the default of the decks
 * without the controller.
 set xtrtol=7
-* limit the step to 250 ps
-* Before the tone the step grows, and at ff_cold the clock edge at 433 ns then
-* stopped the run with "Timestep too small".
-tran 1n @STOP@ 0 250p
+* limit the step to 100 ps
+* Before the tone the step grows, and at ff_cold a clock edge stopped the run
+* with "Timestep too small", at 433 ns with no limit and at the falling edge
+* near 280 ns with 250 ps. Copies at 100 and 50 ps ran through.
+tran 1n @STOP@ 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.txt v(rfout) v(gain_low) v(xdut.switch)
