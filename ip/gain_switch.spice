@@ -9,7 +9,7 @@
 * passive corners. The size centres the step near 12.2 dB at tt, where the
 * taps' 16.4 dB leave about 4.2 dB of hysteresis. It also blocks the tank's
 * DC, so the switch node can sit between the rails.
-XCs TANK MID cap_cmim w=56.6u l=56.6u
+XCs TANK MID cap_cmim w=54.2u l=54.2u
 
 * series resistor
 * 16.7 ohm, most of the series resistance, so that the channel's rise with
