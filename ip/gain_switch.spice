@@ -3,12 +3,12 @@
 .subckt gain_switch TANK GATE VDD VSS
 
 * series capacitor
-* 4.8 pF, 21 ohm at 1.575 GHz, about equal to the 20 ohm of rppd and channel
+* 4.4 pF, 23 ohm at 1.575 GHz, about equal to the 20 ohm of rppd and channel
 * behind it. At that ratio the MIM's corner and the rppd's corner move the
 * shunt's admittance in opposite directions, so the step holds over the
-* passive corners. The size centres the step near 12.2 dB at tt, where the
-* taps' 16.4 dB leave about 4.2 dB of hysteresis. It also blocks the tank's
-* DC, so the switch node can sit between the rails.
+* passive corners. The size centres the step near 11.8 dB at tt, where the
+* taps' 16.5 dB leave about 4.7 dB of hysteresis for the mismatch samples.
+* It also blocks the tank's DC, so the switch node can sit between the rails.
 XCs TANK MID cap_cmim w=54.2u l=54.2u
 
 * series resistor
