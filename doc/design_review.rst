@@ -125,7 +125,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - E1
      - The off gain switch clips the tank in the high state. A 200 ohm rppd across the MIM held the PMOS's drain at VDD, so its channel conducted once the tank swung about 0.3 V above VDD, and the high state's input P1dB fell to -18.1 dBm.
      - serious
-     - The switch node sits behind the MIM at half supply through two 60 kohm rppd, with no DC path to the tank or a rail, and the switch is a 176 um sg13_lv_nmos to VSS behind 16.7 ohm of rppd and a 4.8 pF MIM. The driver has two inversions. The switch's pairs stay under M2's drain-bulk at every level of the compression bench.
+     - The switch node sits behind the MIM at half supply through two 60 kohm rppd, with no DC path to the tank or a rail, and the switch is a 176 um sg13_lv_nmos to VSS behind 16.7 ohm of rppd and a 4.4 pF MIM. The driver has two inversions. The switch's pairs stay under M2's drain-bulk at every level of the compression bench.
      - rf_low bench, row gain_step at every corner; recovery bench, row recovery at tt, ss_cold and ff_cold; two_tone bench, row iip3_transistor_tt; ``make compression`` at tt and ff_cold against ``compression_bare``, recorded in the datasheet
    * - E2
      - The release detector, driven at its source by 0.82 of the tank, rectifies in the high state and returns third-order products into the tank (about -63.6 dBm at RFOUT against -70.85 dBm without the blocks, two -30 dBm tones).
@@ -140,7 +140,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - E4
      - The gain-step rows never met crossed passives. The step read 11.45 dB at ss_bcs_hot and 12.76 dB at ff_wcs_cold.
      - minor
-     - The step's spread over the sign-off corners and the crossings was measured with the new switch (Design failures, "Step spread against the hysteresis's centre"). The gain-step benches are not yet part of ``make crossings``.
+     - The step's spread over the sign-off corners and the crossings was measured with the new switch and a 4.8 pF MIM, and over the sign-off corners with the final 4.4 pF (Design failures, "Step spread against the hysteresis's centre"). The gain-step benches are not yet part of ``make crossings``.
      - rf_low at the nine corners (recorded in Design failures); not covered yet for gain_step and threshold at the crossings
    * - E5
      - The step_match row reads 0.000 dB by construction, and the swapped divider has no row that it fails.
@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - H2
      - The hysteresis window is narrower than its spread: about 1 dB of step spread over corners and crossings plus 2.4 dB of mismatch fills the 3 to 6 dB row.
      - serious
-     - The shunt's resistance is about its reactance, so the MIM's and the rppd's corners cancel. The step is centred near 12.2 dB at tt, where the taps leave about 4.2 dB of hysteresis. The spread over the nine corners is 0.79 dB against the aim of 0.7 dB.
+     - The shunt's resistance is about its reactance, so the MIM's and the rppd's corners cancel. A 4.8 pF MIM spread the step over 0.79 dB at the nine corners, but one of 16 mismatch samples then read 2.97 dB of hysteresis. The MIM is 4.4 pF, which centres the step near 11.8 dB at tt and spreads it over 0.54 dB at the sign-off corners; the crossings were not run with it (Design failures, "Step spread against the hysteresis's centre").
      - rf_low bench, row gain_step; threshold bench, row hysteresis_mismatch (16 samples at tt); the mismatch run at the crossing with the least hysteresis comes with the crossings
    * - H3
      - The transistor two-tone row would sit 0.08 from its own slope check, because the core alone fitted 2.78 over -40 to -30 dBm.
