@@ -15,7 +15,7 @@ kabel is a low-noise amplifier for the GPS L1 band (1.575 GHz) of an automotive 
  50 ohm ---------------- RFOUT -- pad        Cdec 44 pF on VDD, Rcg and Ccg on M2's gate
 
  gain-step blocks (schematic, beside the core)
- TANK --+-- gain_switch: 4.8 pF MIM -- 16.7 ohm rppd -- DRAIN (VDD/2 through 30 kohm) -- NMOS 176 um -- VSS
+ TANK --+-- gain_switch: 4.4 pF MIM -- 16.7 ohm rppd -- DRAIN (VDD/2 through 30 kohm) -- NMOS 176 um -- VSS
         |                                                           gate <-- driver (2 inverters) <-- GAIN_LOW
         +-- attack tap (0.13) --- detector --> ATTACK --> comparator --> OVER  --+
         +-- release tap (0.83) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW

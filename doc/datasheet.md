@@ -209,7 +209,7 @@ The mismatch rows run 16 samples with fixed seeds at tt on the extracted core wi
 For strong signals the amplifier steps its gain down by about 12 dB, which keeps the following mixer out of compression and cuts the tank's own swing by the same amount. A shunt on the tank makes the step, so the tank and RFOUT fall together, and the input match and M1 are untouched. Two identical square-law detectors watch the tank through capacitive taps 16.2 dB apart, a replica without a tap sets the reference, two clocked comparators give OVER and UNDER, and a synchronous controller decides the state. The gain-step blocks are transistor subcircuits beside the drawn core on the schematic; they are not drawn yet, so the benches run them as schematic devices around the extracted core and the drawn coils.
 
 ```
- TANK --+-- gain_switch: 4.8 pF MIM -- 16.7 ohm rppd -- DRAIN (VDD/2 through 30 kohm) -- NMOS 176 um -- VSS
+ TANK --+-- gain_switch: 4.4 pF MIM -- 16.7 ohm rppd -- DRAIN (VDD/2 through 30 kohm) -- NMOS 176 um -- VSS
         |                                                           gate <-- driver (2 inverters) <-- GAIN_LOW
         +-- attack tap (0.13) --- detector --> ATTACK --> comparator --> OVER  --+
         +-- release tap (0.83) -- detector --> RELEASE -> comparator --> UNDER --+--> gain_control --> GAIN_LOW
@@ -218,7 +218,7 @@ For strong signals the amplifier steps its gain down by about 12 dB, which keeps
 
 ### Shunt
 
-The shunt is a 4.8 pF cap_cmim (21 ohm at 1.575 GHz) in series with 16.7 ohm of rppd and a 176 um NMOS switch to VSS (3.6 ohm on at tt). The MIM blocks the tank's DC, and two 60 kohm rppd hold the switch's drain at half supply, so the off switch sees the tank's swing centred between the rails. Its channel and its drain junction then stay off until the tank swings by nearly 1 V, against about 0.3 V for a switch whose drain sits at VDD. The step is the ratio of the tank's admittance with and without the shunt, so it falls at 125 C, where the coil's loss rises, and it follows the shunt's admittance over the passive corners. With the resistance about equal to the reactance, the MIM's corner and the rppd's corner move the shunt's admittance in opposite directions, and the channel, whose resistance rises by half from -40 to 125 C, carries a small share of it. The MIM's size centres the step near 12.2 dB at tt, where the taps leave about 4.2 dB of hysteresis. The step then lies between 11.82 and 12.38 dB over the four sign-off corners and between 11.63 (ff_hot_1v08) and 12.42 dB (ff_wcs_cold) with the five crossings, a spread of 0.79 dB (Design failures, "Step spread with the NMOS switch" and "Step spread against the hysteresis's centre"). A 5.4 pF MIM spread the step over 0.65 dB but centred it at 12.68 dB, which would leave too little hysteresis for the mismatch samples. The off switch adds 108 fF and about 19 kohm at the tank at tt, against 175 fF for the first cut's PMOS, and Cd stays at 0.23 pF, where S21 at tt is within 0.01 dB of its peak. A driver of two inverters takes GAIN_LOW to the switch's gate, so GAIN_LOW high drives the gate high; its 24 um pull-down holds the off switch's gate at VSS against the tank's swing through Cgd.
+The shunt is a 4.4 pF cap_cmim (23 ohm at 1.575 GHz) in series with 16.7 ohm of rppd and a 176 um NMOS switch to VSS (3.6 ohm on at tt). The MIM blocks the tank's DC, and two 60 kohm rppd hold the switch's drain at half supply, so the off switch sees the tank's swing centred between the rails. Its channel and its drain junction then stay off until the tank swings by nearly 1 V, against about 0.3 V for a switch whose drain sits at VDD. The step is the ratio of the tank's admittance with and without the shunt, so it falls at 125 C, where the coil's loss rises, and it follows the shunt's admittance over the passive corners. With the resistance about equal to the reactance, the MIM's corner and the rppd's corner move the shunt's admittance in opposite directions, and the channel, whose resistance rises by half from -40 to 125 C, carries a small share of it. The MIM's size centres the step near 11.8 dB at tt, where the taps leave about 4.7 dB of hysteresis for the mismatch samples. The step lies between 11.52 (ss_hot) and 12.06 dB (ss_cold) over the four sign-off corners, a spread of 0.54 dB. With a 4.8 pF MIM it lay between 11.63 (ff_hot_1v08) and 12.42 dB (ff_wcs_cold) over the sign-off corners and the five crossings, a spread of 0.79 dB, and one of 16 mismatch samples then read 2.97 dB of hysteresis; a 5.4 pF MIM spread it over 0.65 dB but centred it at 12.68 dB (Design failures, "Step spread with the NMOS switch" and "Step spread against the hysteresis's centre"). The crossings have not been run with the 4.4 pF MIM. The off switch adds 108 fF and about 19 kohm at the tank at tt, against 175 fF for the first cut's PMOS, and Cd stays at 0.23 pF, where S21 at tt is within 0.01 dB of its peak. A driver of two inverters takes GAIN_LOW to the switch's gate, so GAIN_LOW high drives the gate high; its 24 um pull-down holds the off switch's gate at VSS against the tank's swing through Cgd.
 
 ### Recovery
 
