@@ -298,14 +298,24 @@ Each run time is read from the run folder, from the first file written to the la
 
 ### Compression and device voltages
 
-`make compression` drives one tone through 50 ohm and the board and reads the gain over the last 16 cycles of a 30 ns run at each level, on the extracted core with the drawn coils. With the NMOS switch, a copy of the bench with the high state's eight levels alone was run at tt and at ff_cold (1.32 V, -40 C) on 2026-12-25, one run at a time (686 s and 611 s).
+`make compression` drives one tone through 50 ohm and the board and reads the gain over the last 16 cycles of a 30 ns run at each level, on the extracted core with the drawn coils, in both states at tt and at ff_cold (1.32 V, -40 C). Beside it, compression_bare runs the high state's levels with the gain-step blocks left out. The runs below were made on 2026-12-25 with the 4.8 pF series MIM, before it was cut to 4.4 pF; the off switch's share in the high state does not depend on the MIM's size, and the low state's figures move with its step by about 0.4 dB.
 
-| corner | small-signal gain | input 1 dB compression | M2 drain-bulk at -20 dBm | switch's highest pair at -20 dBm | switch's highest pair at -14 dBm |
-|---|---|---|---|---|---|
-| tt | 19.16 dB | -14.78 dBm | 1.719 V | 1.132 V | 1.559 V |
-| ff_cold | 19.84 dB | -15.51 dBm | 1.923 V | 1.270 V | 1.773 V |
+| figure | tt | ff_cold |
+|---|---|---|
+| high state, small-signal gain | 19.16 dB | 19.81 dB |
+| high state, input 1 dB compression | -14.44 dBm | -15.04 dBm |
+| high state without the gain-step blocks, input 1 dB compression | -14.29 dBm | -14.47 dBm |
+| low state, small-signal gain | 6.96 dB | 7.58 dB |
+| low state, input 1 dB compression | -5.45 dBm | -3.01 dBm |
+| high state, input rating (first pair at 1.6 V) | -22.63 dBm | -27.91 dBm |
+| high state without the blocks, input rating | -22.76 dBm | -27.80 dBm |
+| low state, input rating | -8.19 dBm | -13.55 dBm |
+| switch's highest pair at -20, -16 and -14 dBm, high state | 1.138, 1.415, 1.584 V | 1.278, 1.587, 1.801 V |
+| switch's peak current at -16 and -14 dBm, high state | 0.001, 0.052 mA | 0.001, 0.073 mA |
 
-The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). M2's drain to bulk, the tank's peak against ground, is the highest pair, and it passes 1.6 V in the high state from about -22 dBm at tt and -26.5 dBm at ff_cold. The switch's drain swings about its half-supply bias, so its drain-source, drain-bulk and gate-drain pairs are equal, and they pass 1.6 V only 8 to 11 dB later, near -13.6 dBm at tt and -15.7 dBm at ff_cold. That is 0.2 dB under the compression point at ff_cold, and M2's junction has passed its rating long before, so the switch needs no stack. The off switch's channel and junction start to conduct on the negative peaks from about -16 dBm (0.001 mA peak at tt, 0.27 mA at -10 dBm), against 1.2 mA at -20 dBm for the first cut's PMOS, whose drain sat at VDD (Design failures, "Off switch clipping the tank in the high state"). In automatic mode the gain steps down at the attack level, near -28.6 dBm at tt, long before the switch's pairs come near their rating; a stronger tone meets the high state only for the step time, or when MODE 01 holds it. The low state has not been run with the NMOS switch; with the first cut's switch it compressed at -5.07 dBm at tt.
+The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). The input rating is the level, interpolated between the bench's levels, at which the first pair reaches its limit, and in both states that pair is M2's drain to bulk, the tank's peak against ground. The switch's drain swings about its half-supply bias, so its pairs reach 1.6 V only near -14 dBm at tt and -16 dBm at ff_cold, 8 to 12 dB after M2's junction, and the switch needs no stack. The rating is the amplifier's: in the high state it lies 6 dB under the attack level's limit at tt, so a tone that the gain step is meant to catch passes M2's rating for the step time (about 156 ns) before the gain falls, and indefinitely under MODE 01.
+
+At tt the high state compresses 0.15 dB earlier with the blocks than without them, and its rating is the same within 0.13 dB. At ff_cold it compresses 0.57 dB earlier, over the 0.3 dB aim. The gain sits 0.1 dB higher there with the blocks, which swings the tank harder for a given input, and the compression with the blocks pulls ahead from -18 dBm, where the switch carries no current yet (0.001 mA at -16 dBm). The rest was not separated here (Design failures, "High-state compression at ff_cold").
 
 ### Clock harmonic
 

@@ -293,3 +293,7 @@ The first `signoff run signoff/lna.toml` with the threshold bench in the amplifi
 ## Recovery run at ff_cold with a 250 ps step
 
 In the same run the recovery bench stopped at ff_cold with "Timestep too small" at 280 ns, the falling clock edge before the controller acts, with the step limited to 250 ps (the 4.8 pF MIM and the detector with its local supply). Copies of the run's deck with 100 ps and 50 ps ran through in 313 and 359 s and read the same recovery, 5.71 ns. The bench now limits its step to 100 ps.
+
+## High-state compression at ff_cold
+
+`make compression` (2026-12-25, 4.8 pF series MIM) read the high state's input 1 dB compression point at -14.44 dBm at tt against -14.29 dBm without the gain-step blocks, and at -15.04 dBm at ff_cold against -14.47 dBm, 0.57 dB over the 0.3 dB aim. At ff_cold the gain with the blocks sits 0.11 dB higher at -40 dBm (19.81 against 19.69 dB), and the compression pulls ahead from -18 dBm (-0.33 against -0.26 dB, and -0.73 against -0.60 dB at -16 dBm), while the off switch carries 0.001 mA at -16 dBm and 0.073 mA at -14 dBm. The higher gain accounts for about 0.1 dB. The off switch's junction capacitance and the attack detector, which rectifies the 0.13 tap at these levels, are the parts left to separate with scratch copies that leave each block out. Not fixed.
