@@ -313,7 +313,7 @@ Each run time is read from the run folder, from the first file written to the la
 | switch's highest pair at -20, -16 and -14 dBm, high state | 1.138, 1.415, 1.584 V | 1.278, 1.587, 1.801 V |
 | switch's peak current at -16 and -14 dBm, high state | 0.001, 0.052 mA | 0.001, 0.073 mA |
 
-The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). The input rating is the level, interpolated between the bench's levels, at which the first pair reaches its limit, and in both states that pair is M2's drain to bulk, the tank's peak against ground. The switch's drain swings about its half-supply bias, so its pairs reach 1.6 V only near -14 dBm at tt and -16 dBm at ff_cold, 8 to 12 dB after M2's junction, and the switch needs no stack. The rating is the amplifier's: in the high state it lies 6 dB under the attack level's limit at tt, so a tone that the gain step is meant to catch passes M2's rating for the step time (about 156 ns) before the gain falls, and indefinitely under MODE 01.
+The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). The input rating is the level, interpolated between the bench's levels, at which the first pair reaches its limit, and in both states that pair is M2's drain to bulk, the tank's peak against ground. The switch's drain swings about its half-supply bias, so its pairs reach 1.6 V only near -14 dBm at tt and -16 dBm at ff_cold, 8 to 12 dB after M2's junction, and the switch needs no stack. In the high state the rating lies about 6 dB above the attack level at tt and 2.3 dB above it at ff_cold (Results), so for a tone that rises slowly the gain steps down before M2's junction reaches its rating. A tone that starts above the rating passes it for the step time (about 156 ns), and MODE 01 holds the high state at any level.
 
 At tt the high state compresses 0.15 dB earlier with the blocks than without them, and its rating is the same within 0.13 dB. At ff_cold it compresses 0.57 dB earlier, over the 0.3 dB aim. The gain sits 0.1 dB higher there with the blocks, which swings the tank harder for a given input, and the compression with the blocks pulls ahead from -18 dBm, where the switch carries no current yet (0.001 mA at -16 dBm). The rest was not separated here (Design failures, "High-state compression at ff_cold").
 
