@@ -530,19 +530,21 @@ def environment(run, common, amplifier):
     for state, gain_low in (("high", "0"), ("low", "{vdd}")):
         log = simulate(run, f"environment_{state}", fill("environment.sp", {
             **common, "GATE": f"{gate:.6f}", "GAIN_LOW": gain_low}))
-        figures = read_figures(log, ["supply_ma", "tank_per_gate", "ripple_real", "ripple_imag"])
-        # compare the supply currents
-        # The bias was found in the high state, so M1's current is held there.
-        # The low state is only reported: at nominal corners the stand-in and
-        # the amplifier both draw about 11 uA more there (the switch node's
-        # bias), but one mismatch sample at tt drew 80 uA more in the stand-in
-        # alone, for a cause not found.
-        drawn = figures["supply_ma"] * 1e-3
-        whole = amplifier[state]["supply_ma"] * 1e-3
-        report(f"{state} gain: the stand-in draws {drawn * 1e3:.4f} mA, the amplifier {whole * 1e3:.4f} mA")
-        if state == "high" and abs(drawn - whole) > CASCODE_AGREEMENT * cascode:
-            raise MeasurementError(f"the stand-in draws {drawn * 1e3:.4f} mA in the high state, "
-                                   f"against the amplifier's {whole * 1e3:.4f} mA")
+        figures = read_figures(log, ["supply_ma", "m1_ma", "tank_per_gate", "ripple_real", "ripple_imag"])
+
+        # check M1's own current
+        # The rest of the stand-in can settle to another operating point at
+        # the same gate bias: in one mismatch sample at tt the supply read
+        # 60 uA over the DC sweep's at the same gate, while M1 carried the
+        # cascode current within 0.01%. So M1's current is held, and the
+        # supply is only reported.
+        drawn = figures["m1_ma"] * 1e-3
+        if abs(drawn - cascode) > CASCODE_AGREEMENT * cascode:
+            raise MeasurementError(f"the stand-in's M1 carries {drawn * 1e3:.4f} mA in the {state} state, "
+                                   f"against {cascode * 1e3:.4f} mA")
+        supply_error = figures["supply_ma"] - amplifier[state]["supply_ma"]
+        report(f"{state} gain: M1 carries {drawn * 1e3:.4f} mA; the stand-in draws {figures['supply_ma']:.4f} mA, "
+               f"the amplifier {amplifier[state]['supply_ma']:.4f} mA")
         ripple = complex(figures["ripple_real"], figures["ripple_imag"])
         error = ripple_mismatch(ripple, amplifier[state]["ripple"])
         report(f"{state} gain: tank {figures['tank_per_gate']:.3f} V per gate volt, VDD {abs(ripple):.4f} V per "
@@ -553,7 +555,7 @@ def environment(run, common, amplifier):
             raise MeasurementError(f"the stand-in's VDD ripple differs from the amplifier's by {error:.1%} "
                                    f"in the {state} state (at most {RIPPLE_AGREEMENT:.0%})")
         result[state] = {"tank_per_gate": figures["tank_per_gate"], "ripple": ripple,
-                         "supply_error_ma": (drawn - whole) * 1e3}
+                         "supply_error_ma": supply_error}
     return result
 
 

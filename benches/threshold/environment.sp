@@ -30,6 +30,8 @@ set num_threads=1
 op
 let supply_ma = -1e3 * i(vdd)
 echo "supply_ma = $&supply_ma"
+let m1_ma = 1e3 * @n.xdut.xcore.xstage.xm1.nsg13_lv_nmos[ids]
+echo "m1_ma = $&m1_ma"
 ac lin 1 1.575G 1.575G
 let tank_per_gate = abs(v(xdut.tank))
 let ripple = v(vdd) / v(xdut.tank)
