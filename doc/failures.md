@@ -297,3 +297,5 @@ In the same run the recovery bench stopped at ff_cold with "Timestep too small" 
 ## High-state compression at ff_cold
 
 `make compression` (2026-12-25, 4.8 pF series MIM) read the high state's input 1 dB compression point at -14.44 dBm at tt against -14.29 dBm without the gain-step blocks, and at -15.04 dBm at ff_cold against -14.47 dBm, 0.57 dB over the 0.3 dB aim. At ff_cold the gain with the blocks sits 0.11 dB higher at -40 dBm (19.81 against 19.69 dB), and the compression pulls ahead from -18 dBm (-0.33 against -0.26 dB, and -0.73 against -0.60 dB at -16 dBm), while the off switch carries 0.001 mA at -16 dBm and 0.073 mA at -14 dBm. The higher gain accounts for about 0.1 dB. The off switch's junction capacitance and the attack detector, which rectifies the 0.13 tap at these levels, are the parts left to separate with scratch copies that leave each block out. Not fixed.
+
+The same check then stopped sample 15 of the next clean-clone `.ci/run` (2026-12-25) in the high state: the stand-in drew 5.8596 mA against the amplifier's 5.7991 mA, while the DC sweep that set the gate had read 5.799 mA at the same gate bias. A copy of that sample's environment deck that also printed M1's own drain current read 5.66375 mA against the cascode current of 5.6639 mA, so M1 carried its current and the rest of the stand-in had settled to another operating point. The bench now holds M1's own current to the cascode current in both states and only reports the supply.
