@@ -234,9 +234,9 @@ The figures come from `signoff sim signoff/lna.toml recovery --corner C` on 2026
 
 ### Detectors and comparators
 
-Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.13 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.83) over the cap corners. Each gate follows part of its source, so the swings that count are 0.115 and 0.73 of the tank, 16.1 dB apart at tt. The hysteresis is that ratio less the tank's step, about 16.1 - 12.2 = 3.9 dB; the threshold bench reads 4.32 dB at tt, 4.58 dB at ss_hot, 4.03 dB at ss_cold and 4.59 dB at ff_cold. The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
+Each detector is a PMOS whose source the tap drives, 40 um by 1 um in 10 um fingers in weak inversion at 0.57 uA, so its current follows the tap with 1/Ut. A 437 kohm load turns the current into 0.25 V, and the output settles to 63% of a small step in 85 ns. The reference is one device of twice the width over 17/30 of the load, so both comparators trip where a detector's current has risen 13% over a quiet one, and it settles ahead of the detectors after EN. The attack tap (0.13 of the tank) has a shunt cap_cmim, so its node's total capacitance tracks the release tap's (0.83) over the cap corners. Each gate follows part of its source, so the swings that count are 0.115 and 0.73 of the tank, 16.1 dB apart at tt. The hysteresis is that ratio less the tank's step, about 16.1 - 11.8 = 4.3 dB; the threshold bench reads 4.72 dB at tt, 4.86 dB at ss_hot, 4.39 dB at ss_cold and 4.87 dB at ff_cold (Threshold bench, below). The detectors' bias comes from IBIAS through the mirror, so EN low powers them down.
 
-The detectors, their bias diode and their gate caps run from their own supply node, VDET, which 1 kohm of rppd and 6 pF of cap_cmim take from VDD. The tone reaches the on-die VDD through the bondwire (about 10 mV at the attack level at tt), and the taps divide TANK against VSS, so detectors referred to VDD read the tank some 2 dB high. VDET carries under 1 mV of it, and a tone 1 dB under the threshold bench's attack level, which the bench finds on the detection alone from an ideal supply, leaves the whole amplifier in the high state at tt and ss_cold (a scratch copy of the gain_step deck). In the high state the release detector is never read and is turned off: its gate goes to VDET and its source resistor to BIASN, 0.6 V past its bias. Biased, it rectified the 0.83 of the tank on its source and added the high state's third-order products; off, it adds none that the two_tone deck can see at -30 dBm a tone. RELEASE then sits at VSS, which keeps the UNDER comparator from pulling REF when a tone starts. When GAIN_LOW rises, the charge of the release detector's gate cap lifts BIASN by about 14 mV, and ATTACK less REF recovers within about 300 ns, while only UNDER counts. UNDER can be read for one or two edges while RELEASE rises, which only starts a dwell that the next edge without UNDER restarts. The taps load the tank with 45 fF and 46 uS at 1.575 GHz in the high state and 63 fF and 58 uS in the low state (tt).
+The detectors, their bias diode and their gate caps run from their own supply node, VDET, which 1 kohm of rppd and 6 pF of cap_cmim take from VDD. The tone reaches the on-die VDD through the bondwire (about 10 mV at the attack level at tt), and the taps divide TANK against VSS, so detectors referred to VDD read the tank some 2 dB high. VDET carries under 1 mV of it, and a tone 1 dB under the threshold bench's attack level leaves the whole amplifier in the high state at tt and ss_cold (closed_loop bench). In the high state the release detector is never read and is turned off: its gate goes to VDET and its source resistor to BIASN, 0.6 V past its bias. Biased, it rectified the 0.83 of the tank on its source and added the high state's third-order products; off, it adds none that the two_tone deck can see at -30 dBm a tone. RELEASE then sits at VSS, which keeps the UNDER comparator from pulling REF when a tone starts. When GAIN_LOW rises, the charge of the release detector's gate cap lifts BIASN by about 14 mV, and ATTACK less REF recovers within about 300 ns, while only UNDER counts. UNDER can be read for one or two edges while RELEASE rises, which only starts a dwell that the next edge without UNDER restarts. The taps load the tank with 45 fF and 46 uS at 1.575 GHz in the high state and 63 fF and 58 uS in the low state (tt).
 
 Each comparator is a PMOS preamp (gain near 12) ahead of a StrongARM latch turned over for the low input level, with a NOR latch that holds the decision. It decides on CLK's falling edge, so the decision is settled at the rising edge, half a period later, where the controller samples it. About 8 mV of the latch's kickback still reaches each comparator input at a clock edge and decays within 30 ns; it reads as an offset of about 0.1 dB (Design failures, "Comparator kickback").
 
@@ -250,51 +250,48 @@ The rows of the gain-step mode are held at every sign-off corner and the thresho
 
 | figure | value | row limit | bench |
 |---|---|---|---|
-| gain step, S21 high less S21 low | 12.13 dB | 11 to 13 dB | rf_low |
+| gain step, S21 high less S21 low | 11.80 dB | 11 to 13 dB | rf_low |
 | tank step less RFOUT step | 0.00 dB | within 1 dB | rf_low |
-| S21, low gain | 7.22 dB | | rf_low |
-| S11, low gain, 1.565 to 1.585 GHz | -11.14 dB | at most -8 dB | rf_low |
-| S12, low gain | -45.4 dB | at most -30 dB | rf_low |
-| K and abs(delta), low gain, 0.1 to 10 GHz | 3.39, 0.983 | above 1, below 1 | rf_low |
-| NF, low gain | 1.13 dB | at most 3.5 dB | rf_low |
+| S11, low gain, 1.565 to 1.585 GHz | -11.12 dB | at most -8 dB | rf_low |
+| S12, low gain | -45.1 dB | at most -30 dB | rf_low |
+| K and abs(delta), low gain, 0.1 to 10 GHz | 3.70, 0.983 | above 1, below 1 | rf_low |
+| NF, low gain | 1.11 dB | at most 3.5 dB | rf_low |
 | GAIN_LOW and OVER samples, -40 dBm tone | 0 and 0 | 0 | function |
-| step time, -20 dBm tone to the switch gate at half supply | 156 ns | at most 500 ns | gain_step |
-| gain after the step less the low state's S21 | -0.16 dB | within 1 dB | gain_step |
-| attack level at the input | -28.64 dBm | -34 to -24 dBm | threshold |
-| release level at the input | -33.03 dBm | | threshold |
-| hysteresis | 4.39 dB | 3 to 6 dB | threshold |
-| attack and hysteresis over 16 mismatch samples | -30.4 to -27.5 dBm, 3.26 to 5.64 dB | as above | threshold |
+| step time, -20 dBm tone to the switch gate at half supply | 155.9 ns | at most 500 ns | gain_step |
+| gain after the step less the low state's S21 | -0.15 dB | within 1 dB | gain_step |
+| recovery after MODE 10 to 01 | 5.7 ns | at most 1000 ns | recovery |
+| attack level at the input | -28.57 dBm | -34 to -24 dBm | threshold |
+| release level at the input | -33.29 dBm | | threshold |
+| hysteresis | 4.72 dB | 3 to 6 dB | threshold |
+| OVER samples and GAIN_LOW, a tone 1 dB under the attack | 0 and 0 | 0 | closed_loop |
+| transistor IIP3, high state, every block present | -0.45 dBm | at least -12 dBm | two_tone |
 
-In that run the function bench took 281 s at tt, gain_step 383 s, threshold 202 s and each of its 16 samples 193 to 238 s, with the benches of all corners side by side on 8 cores. The threshold figures of that run come from the threshold bench as it was then, which drove the detectors and comparators alone from an ideal supply through 100 ohm. The bench now measures in the amplifier's own environment (Threshold bench, below), and its figures differ.
+In that run the function bench took 422 s at tt, gain_step 504 s, recovery 237 s, threshold 155 s, closed_loop 556 s and two_tone 351 s, with the benches of all corners side by side on 8 cores.
 
 ### Threshold bench
 
 The threshold bench finds the attack and release levels in the amplifier's own environment, with only the input stage stood in. M1 and M2 are each one lumped device of their full size in place of 120 fingers, and an ideal source drives M1's gate with a 1.575 GHz tone on a DC bias. The bias is set so that M1 carries the cascode's DC current of the whole amplifier's operating point at the same corner, which is the amplifier's supply current less that of the stand-in with M1 off. Everything else comes from the project's own files: the lna subcircuit of `ip/lna.spice` with its switch, driver, detectors and comparators wired as there, the core's bias, tank, divider and decoupling from their schematic files, the drawn Ld and Ls from the signed-off netlist, and the package with its bondwire and the 50 ohm load. The tone thus reaches the detectors through their taps and through the on-die VDD, as in the amplifier.
 
-Before it measures, the bench compares the stand-in's VDD ripple per volt of tank swing with that of the whole extracted amplifier in each state, and it stops if they differ by more than 10%. At tt they agree within 0.5% (0.0525 against 0.0523 V per volt in the high state, both 152 degrees from TANK, and 0.0847 against 0.0843 in the low state). The stand-in leaves out the tone on M1's gate, which reaches IBIAS through Rbig. In the whole amplifier IBIAS carries 0.07% of the tank's swing, against 5.2% on VDD.
+Before it measures, the bench compares the stand-in's VDD ripple per volt of tank swing with that of the whole extracted amplifier in each state, and it stops if they differ by more than 10%; at every run of the CI run below they agreed within 0.6%. It also holds the stand-in's supply current to the amplifier's within 1% of the cascode current in the high state, where the bias is found, and prints the low state's difference (Design failures, "Stand-in's supply in the low state under mismatch"). The stand-in leaves out the tone on M1's gate, which reaches IBIAS through Rbig. In the whole amplifier IBIAS carries 0.07% of the tank's swing, against 5.2% on VDD.
 
-Each detector's static level comes from a staircase of 2 dB stairs of 150 ns with the clock held, the attack in the high state and the release in the low state. The comparators are left out of the staircase, because with the clock held they only load the detector outputs. The bench then ramps the tone at 1.6 dB/us across 1 dB either side of each static level with the comparators and the clock running, up in the high state until the first OVER and down in the low state until the first UNDER. It reads the tank's amplitude at those clock edges and refers it to the input with the whole amplifier's own AC transfer in each state. The comparators stand last in the copied subcircuit, so every other device draws the same mismatch in the staircase as in the ramp. The two states run side by side.
+Each detector's static level comes from a staircase of 2 dB stairs of 150 ns with the clock held, the attack in the high state and the release in the low state. The comparators are left out of the staircase, because with the clock held they only load the detector outputs. The bench then ramps the tone at 1.6 dB/us across 1 dB either side of each static level with the comparators and the clock running, up in the high state until the first OVER and down in the low state until the first UNDER. It reads the tank's amplitude at those clock edges and refers it to the input with the whole amplifier's own AC transfer in each state. The comparators stand last in the copied subcircuit, so every other device draws the same mismatch in the staircase as in the ramp. The two states run side by side. The staircases and ramps run at trtol 50, which halves their time against the ringing tank and moves each crossing by at most one clock edge of the ramp (Design failures, "Threshold bench held to short steps by the tank").
 
-At tt and ss_cold a nominal run ends with the whole extracted amplifier, the package and the controller acting through d_cosim. A tone 1 dB under the attack level just found starts at 500 ns, after the controller's first acting edge, and lasts 440 ns, five times the detector's time to 63% of a step. The rows closed_loop_over and closed_loop_gain_low hold the OVER samples at the rising clock edges from the tone's start, and whether GAIN_LOW rose, at 0.
+The closed_loop bench runs the same command with `--closed-loop` at tt and ss_cold. It finds the attack level from the high state's staircase and ramp alone, and then runs the whole extracted amplifier, the package and the controller acting through d_cosim, with a tone 1 dB under that level from 500 ns, after the controller's first acting edge, for 440 ns, five times the detector's time to 63% of a step. The rows closed_loop_over and closed_loop_gain_low hold the OVER samples at the rising clock edges from the tone's start, and whether GAIN_LOW rose, at 0. It is a bench of its own so that the threshold bench's mismatch samples and the swapped-taps fault do not carry the whole amplifier's transient.
 
-The figures below come from `signoff sim signoff/lna.toml threshold --corner tt --samples 0` and the same at ss_cold (2026-12-25), on the extracted core with the drawn coils and the present detectors. The detectors see the tank's swing on the die's VDD, so their attack lies about 2.2 dB below the one that the earlier bench read, and the hysteresis falls below the row's 3 dB at both corners. The design review (After the gain-step first cut, E8) asks the detection to reject that ripple, and until it does, the hysteresis and hysteresis_tt rows fail.
+The figures below come from the clean-clone `.ci/run` of 2026-12-25 that is named under Results, on the extracted core with the drawn coils and the detectors on their local supply.
 
-| figure | tt | ss_cold |
-|---|---|---|
-| VDD ripple per volt of tank swing, high state, amplifier and stand-in | 0.0523, 0.0525 | 0.0483, 0.0485 |
-| VDD ripple per volt of tank swing, low state, amplifier and stand-in | 0.0843, 0.0847 | 0.0824, 0.0827 |
-| cascode current | 5.70 mA | 4.98 mA |
-| tank swing at the first OVER, high state (static level) | 163.9 mV (162.4 mV) | 125.7 mV (124.7 mV) |
-| tank swing at the first UNDER, low state (static level) | 33.2 mV (33.7 mV) | 25.0 mV (25.4 mV) |
-| attack level at the input | -30.83 dBm | -33.13 dBm |
-| release level at the input | -32.56 dBm | -34.66 dBm |
-| hysteresis | 1.74 dB | 1.52 dB |
-| closed-loop tone, and the tank's swing at its end | -31.83 dBm, 142.6 mV | -34.13 dBm, 108.7 mV |
-| OVER samples at the seven edges after the tone's start, GAIN_LOW | 0, 0 | 0, 0 |
-| run time without the closed loop | 334 s | 323 s |
-| run time of the closed loop | 602 s | 559 s |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tank swing at the first OVER, high state | 211.3 mV | 244.0 mV | 158.3 mV | 198.2 mV |
+| tank swing at the first UNDER, low state | 31.6 mV | 37.0 mV | 23.8 mV | 29.4 mV |
+| attack level at the input | -28.57 dBm | -25.73 dBm | -31.14 dBm | -30.24 dBm |
+| release level at the input | -33.29 dBm | -30.59 dBm | -35.52 dBm | -35.11 dBm |
+| hysteresis | 4.72 dB | 4.86 dB | 4.39 dB | 4.87 dB |
+| closed loop: tone, tank swing at its end, OVER samples, GAIN_LOW | -29.57 dBm, 183.2 mV, 0, 0 | | -32.14 dBm, 136.7 mV, 0, 0 | |
+| threshold bench run time | 155 s | 206 s | 229 s | 216 s |
+| closed_loop bench run time | 556 s | | 531 s | |
 
-Each run time is read from the run folder, from the first file written to the last, with other benches running beside it on the machine. The whole runs took 1200 s of CPU at tt and 1117 s at ss_cold. A mismatch sample runs without the closed loop, and its two staircases and two ramps each run side by side, so it costs up to twice its time in CPU. The same bench run outside signoff took 613 s of CPU up to the closed loop at tt, and 681 s for one mismatch sample at tt (the kit's mismatch libraries, seed 1005). The earlier bench took 202 s at tt in the CI run and 222 s (217 s of CPU) on the same machine as these runs.
+Over the 16 mismatch samples at tt the attack lies between -30.18 and -27.01 dBm and the hysteresis between 3.35 dB (sample 13) and 5.21 dB (sample 1); fifteen samples come from that run, and sample 15, which the run's stand-in check stopped (Design failures, "Stand-in's supply in the low state under mismatch"), from a run of the bench with the fixed check on the same sample's header (attack -28.84 dBm, hysteresis 5.19 dB). The samples took 173 to 684 s each beside the other benches. In the closed loop at tt the whole amplifier's tank swings 183.2 mV, 1.2 dB under the 211.3 mV at which the bench's first OVER came, and no OVER sample comes.
 
 ### Compression and device voltages
 
@@ -388,30 +385,30 @@ The model's NF is printed for your information and holds no row. It lies within 
 
 ### Model against transistors in two tones
 
-A two-tone run on the transistors is too long for CI, so `make two-tone` runs it on the extracted core with the drawn coils at tt, outside CI, through the same board and source, at -40, -35 and -30 dBm a tone, with GAIN_LOW held low, so the high state holds as under MODE 01. It was first run on 2026-12-24, before the gain-step blocks were added (10 minutes on one core); the plot and the table's row for that run are from it, beside the model bench at tt of `make plots` on the same day.
+The two_tone bench runs the extracted core with the drawn coils and every gain-step block at tt, through the same board and source, with GAIN_LOW held low, at -45, -40 and -35 dBm a tone, one deck a level side by side. Its row, iip3_transistor_tt, holds the transistors' IIP3 at the specification's -12 dBm in CI. `make two-tone-reference` runs the same levels with the switch, driver, detectors and comparators left out (two_tone_bare). The levels were moved down from -40 to -30 dBm, where the amplifier without the blocks fitted a slope of 2.81 between its two upper levels, to the levels where it fits 2.99 (Design failures, "Two-tone slope of the core alone").
 
-![The model's two-tone output beside the transistors' at tt, before the gain-step blocks](two_tone.png)
+| level a tone | fundamental out, with the blocks | IM3, with the blocks | fundamental out, without | IM3, without |
+|---|---|---|---|---|
+| -45 dBm | -25.78 dBm | -115.10 dBm | -25.76 dBm | -114.87 dBm |
+| -40 dBm | -20.78 dBm | -99.75 dBm | -20.76 dBm | -99.59 dBm |
+| -35 dBm | -15.78 dBm | -84.82 dBm | -15.77 dBm | -84.93 dBm |
 
 | source | IIP3 | fundamental slope | IM3 slope |
 |---|---|---|---|
-| model, fitted on the extracted core (model bench at tt, 2026-12-24) | +1.88 dBm | 1.003 | 2.984 |
-| model, fitted on the extracted core (model bench at tt, 2026-12-25) | +1.70 dBm | 1.003 | 2.988 |
-| extracted transistors, before the gain-step blocks (`make two-tone`, 2026-12-24) | +0.07 dBm | 0.999 | 2.783 |
-| extracted transistors, with the gain-step blocks (`make two-tone`, 2026-12-25) | refused: IM3 slope 3.464 | 0.995 | 3.464 |
+| model, fitted on the extracted core (model bench at tt, CI run named under Results) | +1.70 dBm | 1.003 | 2.988 |
+| extracted transistors, every gain-step block present (two_tone, same CI run) | -0.45 dBm | 0.9995 | 3.028 |
+| extracted transistors without the gain-step blocks (`make two-tone-reference`, 2026-12-25) | -0.48 dBm | 0.9995 | 2.993 |
+| extracted transistors before the gain-step blocks, -40 to -30 dBm (`make two-tone`, 2026-12-24) | +0.07 dBm | 0.999 | 2.783 |
 
-`make two-tone` on 2026-12-25, with the gain switch, the driver, the detectors and the comparators on the tank, refused its figure, because the products grew by 3.46 dB per dB, past the bench's 0.3 of 3. Its three levels read:
+With every block present, the high state's larger product at -35 dBm a tone lies 0.12 dB above the amplifier's without the blocks, and its intercept 0.04 dB above. The first cut's blocks had put the products at -30 dBm a tone 12 dB over the amplifier's own (Design failures, "Gain-step blocks adding third-order products"). The model holds neither the blocks' load on the tank nor the low state, and reads 2.1 dB above the transistors at tt.
 
-| level a tone | fundamental out | IM3 below | IM3 above | intercept at this level |
-|---|---|---|---|---|
-| -40 dBm | -20.77 dBm | -93.05 dBm | -101.01 dBm | -3.86 dBm |
-| -35 dBm | -15.77 dBm | -81.50 dBm | -86.23 dBm | -2.14 dBm |
-| -30 dBm | -10.82 dBm | -63.69 dBm | -58.41 dBm | -6.21 dBm |
+![The model's two-tone output beside the transistors' at tt, before the gain-step blocks](two_tone.png)
 
-Scratch copies of that run's netlist, with blocks left out and not part of the project, read the upper product at -30 dBm a tone at -62.15 dBm without the switch, -61.27 dBm without the detectors and comparators, and -70.85 dBm without either (intercepts -4.31, -4.73 and +0.04 dBm; at -35 dBm -1.94, -1.10 and -0.42 dBm). Both blocks add third-order products and more: the off switch conducts on the two tones' common peaks, and the release tap, at 0.82 of the tank, drives its detector's source well past the level that it is sized for (Design failures, "Gain-step blocks adding third-order products"). The model holds neither block, so its IIP3 stands 4 to 8 dB above these transistors' intercepts in the high state. In automatic mode, two such tones (together -27 dBm) lie above the attack level and the gain steps down. The release detector has since been turned off in the high state. A scratch copy of the deck at -30 dBm a tone without the switch then read the upper product at -71.01 dBm with the detectors and comparators and -70.86 dBm without them (Design failures, "Release detector cut off by its gate alone"); `make two-tone` has not been run again.
+The plot is still the run of 2026-12-24, before the gain-step blocks, at -40 to -30 dBm a tone.
 
 Before the gain-step blocks, the model's S21 at 1.575 GHz was 19.372 dB against the transistors' 19.366 dB, and its IIP3 read 1.8 dB higher. The model carries M1's transfer curve to third order, with g2 and the current through Ls, but its capacitances and its body effect are linear. On the transistors, Cgs and gmb also follow the signal. Fits of the admittance at Vgs 25 mV either side of the operating point gave Cgs a slope of 1.1 per volt of its value and gmb a slope of 7.4 per volt (with the lumped coils, before they were drawn). Each term alone moved the model's IIP3 by about 1 dB, +1.0 dB for Cgs and -0.9 dB for gmb, and the two together by +5.7 dB. These runs used a copy of the model outside the bench and are not part of the project. Their third-order products partly cancel, so neither term alone accounts for the difference, and the model keeps the transfer curve alone.
 
-Before the gain-step blocks, the model's figure stood about 2 dB above the transistors'. The least IIP3 of the model was then +1.61 dBm over the crossings (ff_wcs_cold) and +1.58 dBm over the sign-off corners (ff_cold); with Cd retuned for the blocks it is +1.31 dBm (ff_cold, the CI run named under Results). If that offset held, the transistors could be expected near -0.5 dBm at worst. With the gain-step blocks, the least intercept of the transistor run at tt is -6.21 dBm (at -30 dBm a tone), still 5.8 dB above the limit of -12 dBm; the corners were not run with the blocks. The row is judged on the model, as the specification asks.
+The model's least IIP3 over the sign-off corners is +1.31 dBm (ff_cold). The row is judged on the model, as the specification asks, and the transistors' intercept at tt is held by its own row.
 
 ## Coils
 
