@@ -26,28 +26,28 @@ Datasheet of the kabel GPS L1 low-noise amplifier tells you how to use the ampli
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, after the hysteresis_tt row was added, before the commits that changed only the documents. `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml` and `signoff/ld_coil.toml`, each with its one planted fault caught, and for `signoff/ls_coil.toml`, and in SIGNOFF OPEN for `signoff/lna.toml`: all 47 rows were met, three of its four planted faults were caught, and the swapped-divider fault, which the s21 row no longer catches, is the one listed miss in `signoff/pending` (Sign-off, below). The whole `.ci/run` took 23.4 minutes (1404 s) on 8 cores. The run before it on the same day, with the swapped-taps fault run against the hysteresis row at all four corners, took 31.3 minutes (1880 s): signoff ran that fault's four threshold benches two at a time after the rows, for 425 s.
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, with the gain-step blocks as they stand here. In that run `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml`, `signoff/ld_coil.toml` and `signoff/ls_coil.toml`. `signoff/lna.toml` met every row that it measured and caught three of its four planted faults, but its threshold bench stopped on mismatch sample 15 at a check of its own stand-in, so the two mismatch rows had no figure, and it ended in SIGNOFF FAIL; that check was then corrected (Design failures, "Stand-in's supply in the low state under mismatch"), and sample 15's figures below come from a run of the corrected bench on the same sample. That run of `.ci/run` took 35.9 minutes (2151 s) on 8 cores, over the 30 minutes aimed at, with other runs beside it for its first and last minutes. The five rows of the controller's OpenROAD flow are not built and stand in `signoff/pending` with the swapped-divider fault (Sign-off, below).
 
 | row | limit | drawn coils, worst | at | lumped coils, worst | at |
 |---|---|---|---|---|---|
 | NF at 1.575 GHz (.noise) | at most 3.5 dB | 1.23 dB | ss_hot | 1.25 dB | ss_hot |
-| S21 at 1.575 GHz | at least 13 dB | 18.07 dB | ss_hot | 17.42 dB | ss_hot |
-| S11, 1.565 to 1.585 GHz | at most -8 dB | -10.90 dB | ss_hot | -10.30 dB | ss_hot |
-| S12 at 1.575 GHz | at most -30 dB | -32.76 dB | ss_hot | -33.06 dB | ss_hot |
-| K, 0.1 to 10 GHz | above 1 | 2.37 | tt | 2.58 | ss_hot |
-| abs(delta), 0.1 to 10 GHz | below 1 | 0.987 | ss_hot | 0.986 | ss_cold |
-| K, 0.1 to 10 GHz, schematic with wire loads | above 1 | 3.51 | tt | | |
-| abs(delta), 0.1 to 10 GHz, schematic with wire loads | below 1 | 0.985 | ss_hot | | |
-| power at tt, bias included | at most 13 mW | 7.00 mW | tt | | |
+| S21 at 1.575 GHz | at least 13 dB | 18.12 dB | ss_hot | 17.45 dB | ss_hot |
+| S11, 1.565 to 1.585 GHz | at most -8 dB | -10.46 dB | ss_hot | -9.94 dB | ss_hot |
+| S12 at 1.575 GHz | at most -30 dB | -32.72 dB | ss_hot | -33.02 dB | ss_hot |
+| K, 0.1 to 10 GHz | above 1 | 2.40 | tt | 2.58 | ss_hot |
+| abs(delta), 0.1 to 10 GHz | below 1 | 0.987 | ss_hot | 0.987 | ss_cold |
+| K, 0.1 to 10 GHz, schematic with wire loads | above 1 | 3.53 | tt | | |
+| abs(delta), 0.1 to 10 GHz, schematic with wire loads | below 1 | 0.986 | ss_hot | | |
+| power at tt, bias included | at most 13 mW | 7.02 mW | tt | | |
 | gain of a -40 dBm tone after enable, tt | at least 13 dB | 19.06 dB | tt | | |
-| gain of a -40 dBm tone after enable | at least 13 dB | 17.77 dB | ss_hot | | |
-| supply current with EN low | at most 0.2 mA | 0.100 mA | ss_hot | | |
+| gain of a -40 dBm tone after enable | at least 13 dB | 17.86 dB | ss_hot | | |
+| supply current with EN low | at most 0.2 mA | 0.112 mA | ff_cold | | |
 | NF over 16 mismatch samples | at most 3.5 dB | 0.93 dB | tt | | |
-| S21 over 16 mismatch samples | at least 13 dB | 19.16 dB | tt | | |
-| IIP3, tones at 1.575 and 1.585 GHz | at least -12 dBm | +1.31 dBm | ff_cold | | |
-| model S21 against transistors | within 1 dB | 0.309 dB | ff_cold | | |
+| S21 over 16 mismatch samples | at least 13 dB | 19.11 dB | tt | | |
+| IIP3, tones at 1.575 and 1.585 GHz (model) | at least -12 dBm | +1.31 dBm | ff_cold | | |
+| model S21 against transistors | within 1 dB | 0.137 dB | ff_cold | | |
 | NF, stretch | at most 2.5 dB | 0.91 dB | tt | | |
-| S21, stretch | at least 18 dB | 19.35 dB | tt | | |
+| S21, stretch | at least 18 dB | 19.31 dB | tt | | |
 | coil Q at 1.575 GHz, Ld | at least 5 | 6.27 | ss_hot | | |
 | coil Q at 1.575 GHz, Ls | at least 5 | 6.08 | ss_hot | | |
 
@@ -55,48 +55,49 @@ The rows of the project's own for the gain-step mode, from the same run:
 
 | row | limit | worst | at | tt |
 |---|---|---|---|---|
-| gain step, S21 high less S21 low at 1.575 GHz (rf_low) | 11 to 13 dB | 11.84 and 12.50 dB | ss_hot, ss_cold | 12.13 dB |
+| gain step, S21 high less S21 low at 1.575 GHz (rf_low) | 11 to 13 dB | 11.52 and 12.06 dB | ss_hot, ss_cold | 11.80 dB |
 | tank step less RFOUT step (rf_low) | within 1 dB | 0.000 dB | all | 0.000 dB |
-| S11 low gain, 1.565 to 1.585 GHz (rf_low) | at most -8 dB | -9.63 dB | ss_hot | -11.14 dB |
-| S12 low gain (rf_low) | at most -30 dB | -44.6 dB | ss_hot | -45.4 dB |
-| K low gain, 0.1 to 10 GHz (rf_low) | above 1 | 3.30 | ff_cold | 3.39 |
+| S11 low gain, 1.565 to 1.585 GHz (rf_low) | at most -8 dB | -9.59 dB | ss_hot | -11.12 dB |
+| S12 low gain (rf_low) | at most -30 dB | -44.2 dB | ss_hot | -45.1 dB |
+| K low gain, 0.1 to 10 GHz (rf_low) | above 1 | 3.40 | ff_cold | 3.70 |
 | abs(delta) low gain, 0.1 to 10 GHz (rf_low) | below 1 | 0.984 | ss_hot | 0.983 |
-| NF low gain (rf_low) | at most 3.5 dB | 1.64 dB | ss_hot | 1.13 dB |
+| NF low gain (rf_low) | at most 3.5 dB | 1.55 dB | ss_hot | 1.11 dB |
 | GAIN_LOW with a -40 dBm tone, controller acting (function) | 0 | 0 | all | 0 |
 | OVER samples with a -40 dBm tone from the controller's first acting edge (function) | 0 | 0 | all | 0 |
-| step time, -20 dBm tone to the switch gate at half supply (gain_step) | at most 500 ns | 156.1 ns | ss_cold | 156.0 ns |
-| gain after the step less the low state's S21 (gain_step) | within 1 dB | -0.22 dB | ss_cold | -0.16 dB |
-| attack level at the input (threshold) | -34 to -24 dBm | -25.64 dBm | ss_hot | -28.64 dBm |
-| hysteresis (threshold) | 3 to 6 dB | 4.04 dB | ss_cold | 4.39 dB |
-| hysteresis at tt, the swapped-taps fault's row (threshold) | 3 to 6 dB | | | 4.39 dB |
-| attack level over 16 mismatch samples | -34 to -24 dBm | -27.50 dBm (from -30.40) | tt sample 7 | |
-| hysteresis over 16 mismatch samples | 3 to 6 dB | 3.26 dB (to 5.64) | tt sample 14 | |
+| step time, -20 dBm tone to the switch gate at half supply (gain_step) | at most 500 ns | 156.0 ns | ss_hot | 155.9 ns |
+| gain after the step less the low state's S21 (gain_step) | within 1 dB | -0.23 dB | ss_cold | -0.15 dB |
+| recovery after MODE 10 to 01, within 0.5 dB of the high state's S21 (recovery, tt, ss_cold, ff_cold) | at most 1000 ns | 5.7 ns | all three | 5.7 ns |
+| attack level at the input (threshold) | -34 to -24 dBm | -25.73 dBm | ss_hot | -28.57 dBm |
+| hysteresis (threshold) | 3 to 6 dB | 4.39 and 4.87 dB | ss_cold, ff_cold | 4.72 dB |
+| hysteresis at tt, the swapped-taps fault's row (threshold) | 3 to 6 dB | | | 4.72 dB |
+| attack level over 16 mismatch samples | -34 to -24 dBm | -27.01 dBm (from -30.18) | tt sample 9 | |
+| hysteresis over 16 mismatch samples | 3 to 6 dB | 3.35 dB (to 5.21) | tt sample 13 | |
+| OVER samples and GAIN_LOW, a tone 1 dB under the attack, whole amplifier (closed_loop, tt and ss_cold) | 0 | 0 | both | 0 |
+| transistor IIP3 with every gain-step block, high state (two_tone, tt) | at least -12 dBm | -0.45 dBm | tt | -0.45 dBm |
 | controller testbench failures (Icarus, RTL) | 0 | 0 | | |
 | unknown GAIN_LOW after EN low and high (Icarus, RTL) | 0 | 0 | | |
 
-The attack and hysteresis rows above come from the threshold bench as it was in that run, which drove the detectors and comparators alone from an ideal supply. The bench now measures in the amplifier's own environment (datasheet, Threshold bench) and reads an attack of -30.83 dBm and a hysteresis of 1.74 dB at tt, and -33.13 dBm and 1.52 dB at ss_cold, with the present detectors, so the hysteresis rows fail and stand in `signoff/pending`. Its closed-loop rows, a tone 1 dB under that attack on the whole amplifier with the controller acting, read no OVER sample and no step at either corner. The datasheet's Threshold bench section names the runs. The mismatch samples and the other corners have not been run through signoff with the new bench.
+`make logic-netlist` ran both logic benches on the synthesised netlist in the same run with no failure and no unknown output. The transient gain readings (function, gain_step, recovery) sit 0.2 to 0.3 dB under the AC figures at ngspice's default time-step control (Design failures, "Transient benches slowed by the controller"). The transistor two-tone with every block present reads its larger product at -35 dBm a tone 0.12 dB above the amplifier's without the blocks, and the high state's input 1 dB compression point lies 0.15 dB under the same copy's at tt and 0.57 dB under it at ff_cold (datasheet, Compression and device voltages).
 
-`make logic-netlist` ran both logic benches on the synthesised netlist in the same run with no failure and no unknown output. The transient gain readings (function, gain_step) sit about 0.2 dB under the AC figures at ngspice's default time-step control (Design failures, "Transient benches slowed by the controller").
-
-The coil rows come from the coil bench of each coil's configuration, on its extracted netlist. The IIP3 row is judged on the behavioural model, fitted at each corner on the extracted core and coils; the model holds neither the gain-step blocks' load on the tank nor the low state, and before the blocks were added its S21 error was at most 0.043 dB. The least K from 0.1 to 10 GHz now falls near 1.7 GHz at every corner and the greatest |delta| near 10 GHz. From 10 to 20 GHz the least K with the drawn coils is 3.42 (ss_hot, 11.3 GHz), a reported figure with no row; before the gain-step blocks it was 1.82 (ss_cold, 14.3 GHz). The extracted gate node is smaller than the schematic's, because the extracted devices carry pre_layout=0, so part of the gain comes from the extraction. The rf_schematic bench gives the schematic core with the same coils for comparison, and the gate bench (`signoff sim signoff/lna.toml gate --corner tt`, with `--schematic` for the schematic) gives the gate node's capacitance.
+The coil rows come from the coil bench of each coil's configuration, on its extracted netlist. The IIP3 row is judged on the behavioural model, fitted at each corner on the extracted core and coils; the model holds neither the gain-step blocks' load on the tank nor the low state. The least K from 0.1 to 10 GHz falls near 1.8 GHz and the greatest |delta| near 10 GHz. From 10 to 20 GHz the least K with the drawn coils is 2.97 (tt, 11.4 GHz), a reported figure with no row. The extracted gate node is smaller than the schematic's, because the extracted devices carry pre_layout=0, so part of the gain comes from the extraction. The rf_schematic bench gives the schematic core with the same coils for comparison, and the gate bench (`signoff sim signoff/lna.toml gate --corner tt`, with `--schematic` for the schematic) gives the gate node's capacitance.
 
 | corner | S21 extracted | S21 schematic | S11 extracted | S11 schematic | S22 extracted |
 |---|---|---|---|---|---|
-| tt | 19.35 dB | 17.93 dB | -12.04 dB | -9.24 dB | -19.7 dB |
-| ss_hot | 18.07 dB | 16.64 dB | -10.90 dB | -9.04 dB | -14.3 dB |
-| ss_cold | 19.75 dB | 18.24 dB | -12.76 dB | -8.47 dB | -13.9 dB |
-| ff_cold | 20.11 dB | 18.70 dB | -12.50 dB | -9.35 dB | -31.6 dB |
+| tt | 19.31 dB | 17.85 dB | -11.39 dB | -9.01 dB | -25.3 dB |
+| ss_hot | 18.12 dB | 16.66 dB | -10.46 dB | -8.82 dB | -18.8 dB |
+| ss_cold | 19.76 dB | 18.21 dB | -12.17 dB | -8.31 dB | -15.9 dB |
+| ff_cold | 19.94 dB | 18.48 dB | -11.72 dB | -9.14 dB | -17.8 dB |
 
 The same CI run gives these operating figures. The enable time is from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. Each bench's run time is read from its run folder, from the first file written to the last, with the benches of all corners run side by side on 8 cores.
 
-| corner | M1 current | M1 Vds | enable time | function | gain_step | threshold | rf_low |
-|---|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 186 ns | 281 s | 383 s | 202 s | 30 s |
-| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 215 ns | 272 s | 358 s | 197 s | 24 s |
-| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 317 s | 377 s | 187 s | 45 s |
-| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 298 s | 417 s | 201 s | 31 s |
+| corner | M1 current | M1 Vds | enable time | function | gain_step | threshold | rf_low | recovery | closed_loop |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 186 ns | 422 s | 504 s | 155 s | 33 s | 237 s | 556 s |
+| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 215 ns | 442 s | 469 s | 206 s | 39 s | | |
+| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 488 s | 512 s | 229 s | 76 s | 242 s | 531 s |
+| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 509 s | 510 s | 216 s | 45 s | 232 s | |
 
-The threshold bench's 16 mismatch samples took 193 to 238 s each, and the swapped-taps fault's threshold bench at tt 177 s. The same benches ran about a quarter longer in the run before it, on the same machine; the figures were the same. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges; that record was made before the gain-step blocks were added and has not been run again.
+The two_tone bench took 351 s at tt with its three decks side by side, and the threshold bench's mismatch samples 173 to 684 s each. The function and gain_step benches ran about half as long again as in the run before the changes here, which had fewer benches beside them; their step before the tone is now limited to 250 ps. The crossings of the supply and temperature ranges, run outside CI, are recorded in Crossings of the supply and temperature ranges; that record was made before the gain-step blocks were added and has not been run again.
 
 ## Ports
 
