@@ -148,7 +148,7 @@ The rf deck ends with two sweeps that only the plots read: S-parameters from 1.0
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches, the rows of the project's own for the gain-step mode, three circuit faults and one logic fault. That configuration lists the leaf cells lna_core, ld_coil and ls_coil with their layouts, so every row is judged with the core and both coils drawn and extracted. The swapped-divider fault must fail the s21 row; since Cd was retuned for the gain-step blocks it no longer does (S21 14.46 to 16.26 dB), and it stands in `signoff/pending` as a listed miss. The swapped-taps fault exchanges the two detector taps and must fail the hysteresis_tt row, the hysteresis row at tt alone, which it turns negative (-27.89 dB in the same run); that row lets the fault run one threshold bench rather than one a corner. The dwell fault (`tests/faults/dwell_not_restarted.patch`) keeps the release dwell's count across a clock without UNDER and must fail the controller_failures row. The lumped-Ld fault puts the lumped Q 5 Ld back into the amplifier in place of the drawn ld_coil and must fail the model_s21 row, because the model takes Ld from the drawn coil's netlist. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. `signoff/ld_coil.toml` and `signoff/ls_coil.toml` check each coil cell (DRC, LVS, its extracted netlist, and its Q and inductance at 1.575 GHz from the coil bench at four corners), and the first carries the ld_turns fault, which draws Ld with three turns and must fail LVS. The faults that touch a drawing patch its layout script and rebuild the GDS, because every row simulates the extracted netlists.
+The project needs `signoff`, the sign-off tool of this design environment, and judges nothing itself that it checks. Only its last line SIGNOFF PASS is signed off. The rows and corners of the specification are in `signoff/lna.limits.toml`, a copy of the locked file, which `signoff/lna.toml` includes with the benches, the rows of the project's own for the gain-step mode, three circuit faults and one logic fault. That configuration lists the leaf cells lna_core, ld_coil and ls_coil with their layouts, so every row is judged with the core and both coils drawn and extracted. The swapped-divider fault must fail the s21 row; since Cd was retuned for the gain-step blocks it no longer does, and it stands in `signoff/pending` as a listed miss. The swapped-taps fault exchanges the two detector taps and must fail the hysteresis_tt row, the hysteresis row at tt alone, which it turns negative (-27.59 dB in the CI run named under Results); that row lets the fault run one threshold bench rather than one a corner. The dwell fault (`tests/faults/dwell_not_restarted.patch`) keeps the release dwell's count across a clock without UNDER and must fail the controller_failures row. The lumped-Ld fault puts the lumped Q 5 Ld back into the amplifier in place of the drawn ld_coil and must fail the model_s21 row, because the model takes Ld from the drawn coil's netlist. `signoff/lna_core.toml` checks the drawn core and carries the gate-head layout fault. `signoff/ld_coil.toml` and `signoff/ls_coil.toml` check each coil cell (DRC, LVS, its extracted netlist, and its Q and inductance at 1.575 GHz from the coil bench at four corners), and the first carries the ld_turns fault, which draws Ld with three turns and must fail LVS. The faults that touch a drawing patch its layout script and rebuild the GDS, because every row simulates the extracted netlists.
 
 A row that is not met or not built, or a fault that is not caught, stands in `signoff/pending` with its reason, and the run ends in SIGNOFF OPEN while any such item fails. The locked Q row of ls_coil carries the reason that signoff asks of a bench without a supply (Ls runs from M1's source to VSS), so the coil bench judges it directly.
 
