@@ -121,7 +121,7 @@ You need ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 wit
 
 | command | what it does |
 |---|---|
-| `make` | builds the Python environment, draws the core and coils, compiles the controller, runs the rf, rf_schematic and function benches at tt and prints the table |
+| `make` | builds the Python environment, draws the core and coils, compiles the controller, runs the rf, rf_schematic and function benches at tt and prints the table (411 s in a fresh clone with an empty HOME on 2026-12-25, with a CI run beside it on the machine) |
 | `make test` | runs the measurement tests on real ngspice decks |
 | `make signoff` | runs `signoff run signoff/lna.toml`, every bench at every corner |
 | `make layout` | draws the core and both coils into `build/gds/` with `$PYTHON_EXE` (KLayout's Python, which loads the kit's PCells), and writes the coils' netlists from their GDS into `build/coils/` |
