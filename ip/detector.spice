@@ -40,8 +40,8 @@ XCsa SA VSS cap_cmim w=9.38u l=9.38u
 XCb TANK SB cap_cmim w=12.15u l=12.15u
 
 * state inverter
-* Near minimum size, because it drives only the gates of two 1 um and one
-* 10 um PMOS that change state with the gain.
+* Near minimum size, because it drives only the gates of a 10 um and a 1 um
+* PMOS, which change state with the gain.
 XMhighp HIGH GAIN_LOW VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMhighn HIGH GAIN_LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
