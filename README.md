@@ -26,7 +26,7 @@ Datasheet of the kabel GPS L1 low-noise amplifier tells you how to use the ampli
 
 ## Results
 
-The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, with the gain-step blocks as they stand here. In that run `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml`, `signoff/ld_coil.toml` and `signoff/ls_coil.toml`. `signoff/lna.toml` met every row that it measured and caught three of its four planted faults, but its threshold bench stopped on mismatch sample 15 at a check of its own stand-in, so the two mismatch rows had no figure, and it ended in SIGNOFF FAIL; that check was then corrected (Design failures, "Stand-in's supply in the low state under mismatch"), and sample 15's figures below come from a run of the corrected bench on the same sample. That run of `.ci/run` took 35.9 minutes (2151 s) on 8 cores, over the 30 minutes aimed at, with other runs beside it for its first and last minutes. The five rows of the controller's OpenROAD flow are not built and stand in `signoff/pending` with the swapped-divider fault (Sign-off, below).
+The table holds the worst figure over the four corners (tt, ss_hot, ss_cold, ff_cold) and, where the row asks for it, 16 fixed-seed mismatch samples at tt. Every row but the two schematic stability rows is simulated on the netlists extracted from the drawn core (capacitance only) and from the drawn coils, with the off-chip Lg of 16.5 nH; the gain-step blocks (switch, driver, detectors and comparators) are schematic devices beside them. The lumped column is the rf_lumped bench, the same extracted core with the specification's lumped Q 5 Ls (0.6 nH) and Ld (6 nH) in place of the drawn coils. The run that made them is `.ci/run` in a fresh clone with an empty HOME on 2026-12-25, with the gain-step blocks as they stand here, before the commits that changed only the documents. It exited 0 in 35.8 minutes (2147 s) on 8 cores, over the 30 minutes aimed at, with a `make` run beside it for its first 7 minutes. `signoff run` ended in SIGNOFF PASS for `signoff/lna_core.toml`, `signoff/ld_coil.toml` and `signoff/ls_coil.toml`, and in SIGNOFF OPEN for `signoff/lna.toml`: every row that it measures was met, three of its four planted faults were caught, and what stays open is the swapped-divider fault and the five rows of the controller's OpenROAD flow, which is not built, all listed in `signoff/pending` (Sign-off, below). The clean-clone run before it gave the same figures, except that its threshold bench stopped on mismatch sample 15 at a check of its own stand-in, which was then corrected (Design failures, "Stand-in's supply in the low state under mismatch").
 
 | row | limit | drawn coils, worst | at | lumped coils, worst | at |
 |---|---|---|---|---|---|
