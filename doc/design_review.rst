@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second set of cases (S1, S2) came later from reading the plan, and a second round on the layout, gain and model plan gave L1 to L4. A third round on the drawn spirals and the gain-step mode gave G1 to G5, and a reading of the landed design with the drawn spirals gave D1 and D2. A reading of the gain-step mode's first cut with scratch runs gave E1 to E8, and the review of the changed plan gave H1 to H5. The table gives each case, its severity, the fix in the design and the test or run that covers it. Where the covering run belongs to later work (layout, model, the gain-step mode), the row says so.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults they could show. A second set of cases (S1, S2) came later from reading the plan, and a second round on the layout, gain and model plan gave L1 to L4. A third round on the drawn spirals and the gain-step mode gave G1 to G5, and a reading of the landed design with the drawn spirals gave D1 and D2, and a reading of its documents D3. A reading of the gain-step mode's first cut with scratch runs gave E1 to E8, and the review of the changed plan gave H1 to H5. The table gives each case, its severity, the fix in the design and the test or run that covers it. Where the covering run belongs to later work (layout, model, the gain-step mode), the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - The review's run with both coils' series resistance scaled to Palace's Q kept every row at ss_hot and ff_hot_1v08 (its figures are in the review, not rerun here). The fix is a recorded variant with the coils at Palace's Q at those two corners, and the datasheet calls the lower Q cautious only for NF and the Q rows.
      - Not covered yet: the variant is not built. It is a recorded run beside the rows, not a row, so no pending row stands for it.
+   * - D3
+     - The documents gave VSS as ground with no condition, though common inductance to the board's ground puts K below 1 under 10 GHz; idle current and step time were also understated.
+     - serious
+     - Documents state the conditions.
+     - No bench
    * - E1
      - The off gain switch clips the tank in the high state. A 200 ohm rppd across the MIM held the PMOS's drain at VDD, so its channel conducted once the tank swung about 0.3 V above VDD, and the high state's input P1dB fell to -18.1 dBm.
      - serious

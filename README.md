@@ -64,7 +64,7 @@ The rows of the project's own for the gain-step mode, from the same run:
 | NF low gain (rf_low) | at most 3.5 dB | 1.55 dB | ss_hot | 1.11 dB |
 | GAIN_LOW with a -40 dBm tone, controller acting (function) | 0 | 0 | all | 0 |
 | OVER samples with a -40 dBm tone from the controller's first acting edge (function) | 0 | 0 | all | 0 |
-| step time, -20 dBm tone to the switch gate at half supply (gain_step) | at most 500 ns | 156.0 ns | ss_hot | 155.9 ns |
+| step time, -20 dBm tone to the switch gate at half supply (gain_step; see the note under this table) | at most 500 ns | 156.0 ns | ss_hot | 155.9 ns |
 | gain after the step less the low state's S21 (gain_step) | within 1 dB | -0.23 dB | ss_cold | -0.15 dB |
 | recovery after MODE 10 to 01, within 0.5 dB of the high state's S21 (recovery, tt, ss_cold, ff_cold) | at most 1000 ns | 5.7 ns | all three | 5.7 ns |
 | attack level at the input (threshold) | -34 to -24 dBm | -25.73 dBm | ss_hot | -28.57 dBm |
@@ -76,6 +76,8 @@ The rows of the project's own for the gain-step mode, from the same run:
 | transistor IIP3 with every gain-step block, high state (two_tone, tt) | at least -12 dBm | -0.45 dBm | tt | -0.45 dBm |
 | controller testbench failures (Icarus, RTL) | 0 | 0 | | |
 | unknown GAIN_LOW after EN low and high (Icarus, RTL) | 0 | 0 | | |
+
+The gain_step bench applies the tone before the controller's first acting edge, so its figure is the time to the second acting edge. A tone that arrives while the controller acts is stepped at the second rising edge at which OVER is read, so its step time depends on its phase against CLK and on the corner, and can be longer.
 
 `make logic-netlist` ran both logic benches on the synthesised netlist in the same run with no failure and no unknown output. The transient gain readings (function, gain_step, recovery) sit 0.2 to 0.3 dB under the AC figures at ngspice's default time-step control (Design failures, "Transient benches slowed by the controller"). The transistor two-tone with every block present reads its larger product at -35 dBm a tone 0.12 dB above the amplifier's without the blocks, and the high state's input 1 dB compression point lies 0.15 dB under the same copy's at tt and 0.57 dB under it at ff_cold (datasheet, Compression and device voltages).
 
@@ -105,7 +107,8 @@ The two_tone bench took 351 s at tt with its three decks side by side, and the t
 |---|---|---|
 | RFIN | in | gate side of Cin, fed from Lg |
 | RFOUT | out | divider tap, 50 ohm, DC to VSS through Rbleed |
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground. Every row is held with VSS tied to the board's ground with no inductance. With common inductance between VSS and that ground, K falls below 1 under 10 GHz, so you must simulate the amplifier with your package's ground. |
 | IBIAS | in | 100 uA sourced from VDD into Mref |
 | EN | in | CMOS level, high enables, low shunts Mref's gate to VSS, powers the detectors and comparators down and resets the controller to high gain |
 | CLK | in | 16.368 MHz reference, CMOS level; the comparators decide on its falling edge and the controller acts on its rising edge |

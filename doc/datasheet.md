@@ -81,7 +81,7 @@ The drawn core (`lna_core`) holds everything above except the three coils. Ls an
 | RFIN | in | gate side of Cin. Connect it to the antenna path through Lg (16.5 nH). It carries no DC. |
 | RFOUT | out | divider tap for a 50 ohm load, held at VSS for DC through Rbleed |
 | VDD | supply | 1.08 to 1.32 V. The bench feeds it through 1 nH and 0.2 ohm of bondwire. |
-| VSS | supply | ground, the exposed pad |
+| VSS | supply | ground, the exposed pad. Every row is held with VSS tied to the board's ground with no inductance. With common inductance between VSS and that ground, K falls below 1 under 10 GHz, so you must simulate the amplifier with your package's ground. |
 | IBIAS | in | 100 uA sourced from VDD into Mref |
 | EN | in | CMOS level. High enables the amplifier, low shunts IBIAS to VSS. |
 | SRC | core pin | M1's sources, to Ls |
@@ -164,6 +164,8 @@ Lg's loss leads, because it sits in series with the source ahead of the input lo
 
 ### Stability
 
+Every row is held with VSS tied to the board's ground with no inductance. With common inductance between VSS and that ground, K falls below 1 under 10 GHz, so you must simulate the amplifier with your package's ground.
+
 ![K at the four corners](rf_k.png)
 
 ![abs(delta) at the four corners](rf_delta.png)
@@ -194,7 +196,7 @@ The table is from the model bench of the CI run named under Results, with M1's c
 | ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 0.100 mA | 5.52 mW |
 | ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 0.099 mA | 8.35 mW |
 
-The enable time runs from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. With EN low the supply carries only the 100 uA of IBIAS, which Moff shunts to VSS. The power at tt is 7.00 mW, IBIAS and the gain-step blocks included, and the specification sets its limit at tt alone. The drawn Ls has 0.44 ohm of DC resistance against the lumped coil's 1.2 ohm, so M1 carries about 5% more current than with the lumped coils.
+The enable time runs from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. With EN low the supply carries the 100 uA of IBIAS, which Moff shunts to VSS, and the current of the gain switch's half-supply bias. The power at tt is 7.00 mW, IBIAS and the gain-step blocks included, and the specification sets its limit at tt alone. The drawn Ls has 0.44 ohm of DC resistance against the lumped coil's 1.2 ohm, so M1 carries about 5% more current than with the lumped coils.
 
 ### Crossings
 
@@ -257,7 +259,7 @@ The rows of the gain-step mode are held at every sign-off corner and the thresho
 | K and abs(delta), low gain, 0.1 to 10 GHz | 3.70, 0.983 | above 1, below 1 | rf_low |
 | NF, low gain | 1.11 dB | at most 3.5 dB | rf_low |
 | GAIN_LOW and OVER samples, -40 dBm tone | 0 and 0 | 0 | function |
-| step time, -20 dBm tone to the switch gate at half supply | 155.9 ns | at most 500 ns | gain_step |
+| step time, -20 dBm tone to the switch gate at half supply (see the note under this table) | 155.9 ns | at most 500 ns | gain_step |
 | gain after the step less the low state's S21 | -0.15 dB | within 1 dB | gain_step |
 | recovery after MODE 10 to 01 | 5.7 ns | at most 1000 ns | recovery |
 | attack level at the input | -28.57 dBm | -34 to -24 dBm | threshold |
@@ -265,6 +267,8 @@ The rows of the gain-step mode are held at every sign-off corner and the thresho
 | hysteresis | 4.72 dB | 3 to 6 dB | threshold |
 | OVER samples and GAIN_LOW, a tone 1 dB under the attack | 0 and 0 | 0 | closed_loop |
 | transistor IIP3, high state, every block present | -0.45 dBm | at least -12 dBm | two_tone |
+
+In the gain_step bench the whole extracted amplifier with the drawn coils and the controller acting through d_cosim receives a -20 dBm tone from 400 ns, and the bench reads the time from the tone's start until the switch gate passes half supply, and the gain after the step against the low state's S21 from an AC run in the same bench. The gain_step bench applies the tone before the controller's first acting edge, so its figure is the time to the second acting edge. A tone that arrives while the controller acts is stepped at the second rising edge at which OVER is read, so its step time depends on its phase against CLK and on the corner, and can be longer.
 
 In that run the function bench took 422 s at tt, gain_step 504 s, recovery 237 s, threshold 155 s, closed_loop 556 s and two_tone 351 s, with the benches of all corners side by side on 8 cores.
 
@@ -310,7 +314,7 @@ Over the 16 mismatch samples at tt the attack lies between -30.18 and -27.01 dBm
 | switch's highest pair at -20, -16 and -14 dBm, high state | 1.138, 1.415, 1.584 V | 1.278, 1.587, 1.801 V |
 | switch's peak current at -16 and -14 dBm, high state | 0.001, 0.052 mA | 0.001, 0.073 mA |
 
-The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). The input rating is the level, interpolated between the bench's levels, at which the first pair reaches its limit, and in both states that pair is M2's drain to bulk, the tank's peak against ground. The switch's drain swings about its half-supply bias, so its pairs reach 1.6 V only near -14 dBm at tt and -16 dBm at ff_cold, 8 to 12 dB after M2's junction, and the switch needs no stack. In the high state the rating lies about 6 dB above the attack level at tt and 2.3 dB above it at ff_cold (Results), so for a tone that rises slowly the gain steps down before M2's junction reaches its rating. A tone that starts above the rating passes it for the step time (about 156 ns), and MODE 01 holds the high state at any level.
+The kit gives every sg13_lv terminal pair a maximum of 1.6 V (VDS, VGS, VGD, VDB, VSB and VGB in `sg13g2_moslv_parm.lib`). The input rating is the level, interpolated between the bench's levels, at which the first pair reaches its limit, and in both states that pair is M2's drain to bulk, the tank's peak against ground. The switch's drain swings about its half-supply bias, so its pairs reach 1.6 V only near -14 dBm at tt and -16 dBm at ff_cold, 8 to 12 dB after M2's junction, and the switch needs no stack. In the high state the rating lies about 6 dB above the attack level at tt and 2.3 dB above it at ff_cold (Results), so for a tone that rises slowly the gain steps down before M2's junction reaches its rating. A tone that starts above the rating passes it until the gain steps, and MODE 01 holds the high state at any level.
 
 At tt the high state compresses 0.15 dB earlier with the blocks than without them, and its rating is the same within 0.13 dB. At ff_cold it compresses 0.57 dB earlier, over the 0.3 dB aim. The gain sits 0.1 dB higher there with the blocks, which swings the tank harder for a given input, and the compression with the blocks pulls ahead from -18 dBm, where the switch carries no current yet (0.001 mA at -16 dBm). The rest was not separated here (Design failures, "High-state compression at ff_cold").
 
