@@ -91,7 +91,7 @@ The benches place a 150 fF pad and ESD load on the die side of RFIN and at RFOUT
 
 ## Results
 
-Each row of the specification is held at every sign-off corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, slow passives), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_cold (ff, 1.32 V, -40 C, fast passives). The table gives the worst figure over the four corners, or over 16 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-25 (`signoff run signoff/lna.toml`), after the hysteresis_tt row was added, except the two schematic stability rows, which come from the schematic core with its estimated wire loads and the coils' substrate branches in the same run. The extracted rows simulate the netlist extracted from the drawn core (capacitance only) with the drawn coils' netlists attached. The lumped column is the rf_lumped bench of the same run, with the specification's lumped Q 5 Ls and Ld in place of the drawn coils.
+Each row of the specification is held at every sign-off corner. The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, slow passives), ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_cold (ff, 1.32 V, -40 C, fast passives). The table gives the worst figure over the four corners, or over 16 fixed-seed mismatch samples at tt where the row asks for them. Every figure comes from `.ci/run` in a fresh clone with an empty HOME on 2026-12-25 (`signoff run signoff/lna.toml`), after the hysteresis_tt row was added, except the two schematic stability rows, which come from the schematic core with its estimated wire loads and the coils' substrate branches in the same run, and the supply current with EN low, which comes from the run named under Power, enable and idle current. The extracted rows simulate the netlist extracted from the drawn core (capacitance only) with the drawn coils' netlists attached. The lumped column is the rf_lumped bench of the same run, with the specification's lumped Q 5 Ls and Ld in place of the drawn coils.
 
 | row | limit | worst, drawn coils | corner | worst, lumped coils | source |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Each row of the specification is held at every sign-off corner. The corners are 
 | model S21 against the transistors | within 1 dB | 0.309 dB | ff_cold | | model and extracted |
 | gain of a -40 dBm tone after enable, tt | at least 13 dB | 19.06 dB | tt | | extracted, transient |
 | gain of a -40 dBm tone after enable | at least 13 dB | 17.77 dB | ss_hot | | extracted, transient |
-| supply current with EN low | at most 0.2 mA | 0.100 mA | ss_hot | | extracted, transient |
+| supply current with EN low | at most 0.2 mA | 0.112 mA | ff_cold | | extracted, transient |
 | NF over 16 mismatch samples | at most 3.5 dB | 0.93 dB | tt | | extracted |
 | S21 over 16 mismatch samples | at least 13 dB | 19.16 dB | tt | | extracted |
 | NF, stretch | at most 2.5 dB | 0.91 dB | tt | | extracted |
@@ -191,12 +191,12 @@ The table is from the model bench of the CI run named under Results, with M1's c
 
 | corner | M1 current | M1 Vds | enable time | supply current with EN low | supply power |
 |---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 186 ns | 0.100 mA | 7.00 mW |
-| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 215 ns | 0.100 mA | 5.81 mW |
-| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 0.100 mA | 5.52 mW |
-| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 0.099 mA | 8.35 mW |
+| tt (1.2 V, 27 C) | 5.70 mA | 0.55 V | 186 ns | 0.1105 mA | 7.00 mW |
+| ss_hot (1.08 V, 125 C) | 5.25 mA | 0.44 V | 215 ns | 0.1085 mA | 5.81 mW |
+| ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 0.1085 mA | 5.52 mW |
+| ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 0.1122 mA | 8.35 mW |
 
-The enable time runs from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. With EN low the supply carries the 100 uA of IBIAS, which Moff shunts to VSS, and the current of the gain switch's half-supply bias. The power at tt is 7.00 mW, IBIAS and the gain-step blocks included, and the specification sets its limit at tt alone. The drawn Ls has 0.44 ohm of DC resistance against the lumped coil's 1.2 ohm, so M1 carries about 5% more current than with the lumped coils.
+The enable time runs from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. With EN low the supply carries the 100 uA of IBIAS, which Moff shunts to VSS, and the current of the gain switch's half-supply bias. The supply currents with EN low are the function bench's, from a clean-clone `.ci/run` with an empty HOME on 2026-12-25 on a commit that changed only the documents. That run exited 0 in 43.0 minutes (2579 s) and gave again every row figure that kabel GPS L1 LNA (Results) gives from the run that it names, 0.112 mA at ff_cold among them. The power at tt is 7.00 mW, IBIAS and the gain-step blocks included, and the specification sets its limit at tt alone. The drawn Ls has 0.44 ohm of DC resistance against the lumped coil's 1.2 ohm, so M1 carries about 5% more current than with the lumped coils.
 
 ### Crossings
 
