@@ -123,10 +123,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The review's run with both coils' series resistance scaled to Palace's Q kept every row at ss_hot and ff_hot_1v08 (its figures are in the review, not rerun here). The fix is a recorded variant with the coils at Palace's Q at those two corners, and the datasheet calls the lower Q cautious only for NF and the Q rows.
      - Not covered yet: the variant is not built. It is a recorded run beside the rows, not a row, so no pending row stands for it.
    * - D3
-     - The documents gave VSS as ground with no condition, though common inductance to the board's ground puts K below 1 under 10 GHz; idle current and step time were also understated.
+     - The documents gave VSS as ground with no condition, though common ground inductance puts K below 1 under 10 GHz; idle current and step time were also understated.
      - serious
      - Documents state the conditions.
-     - No bench
+     - Not covered: no bench puts inductance on VSS
    * - E1
      - The off gain switch clips the tank in the high state. A 200 ohm rppd across the MIM held the PMOS's drain at VDD, so its channel conducted once the tank swung about 0.3 V above VDD, and the high state's input P1dB fell to -18.1 dBm.
      - serious

@@ -196,7 +196,7 @@ The table is from the model bench of the CI run named under Results, with M1's c
 | ss_cold (1.08 V, -40 C) | 4.98 mA | 0.38 V | 225 ns | 0.1085 mA | 5.52 mW |
 | ff_cold (1.32 V, -40 C) | 6.19 mA | 0.68 V | 158 ns | 0.1122 mA | 8.35 mW |
 
-The enable time runs from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. With EN low the supply carries the 100 uA of IBIAS, which Moff shunts to VSS, and the current of the gain switch's half-supply bias. The supply currents with EN low are the function bench's, from a clean-clone `.ci/run` with an empty HOME on 2026-12-25 on a commit that changed only the documents. That run exited 0 in 43.0 minutes (2579 s) and gave again every row figure that kabel GPS L1 LNA (Results) gives from the run that it names, 0.112 mA at ff_cold among them. The power at tt is 7.00 mW, IBIAS and the gain-step blocks included, and the specification sets its limit at tt alone. The drawn Ls has 0.44 ohm of DC resistance against the lumped coil's 1.2 ohm, so M1 carries about 5% more current than with the lumped coils.
+The enable time runs from EN at half supply until the supply current, averaged over one clock period, stays within 1% of its final value. With EN low the supply carries the 100 uA of IBIAS, which Moff shunts to VSS, and the current of the gain switch's half-supply bias. The supply currents with EN low are the function bench's, from a clean-clone `.ci/run` with an empty HOME on 2026-12-25 on a commit that changed only the documents. That run exited 0 in 43.0 minutes (2579 s), and its signoff reports gave, to the digits printed there, the same worst figure for each row that kabel GPS L1 LNA (Results) gives from the run that it names, 0.112 mA at ff_cold among them. The power at tt is 7.00 mW, IBIAS and the gain-step blocks included, and the specification sets its limit at tt alone. The drawn Ls has 0.44 ohm of DC resistance against the lumped coil's 1.2 ohm, so M1 carries about 5% more current than with the lumped coils.
 
 ### Crossings
 
@@ -268,7 +268,7 @@ The rows of the gain-step mode are held at every sign-off corner and the thresho
 | OVER samples and GAIN_LOW, a tone 1 dB under the attack | 0 and 0 | 0 | closed_loop |
 | transistor IIP3, high state, every block present | -0.45 dBm | at least -12 dBm | two_tone |
 
-In the gain_step bench the whole extracted amplifier with the drawn coils and the controller acting through d_cosim receives a -20 dBm tone from 400 ns, and the bench reads the time from the tone's start until the switch gate passes half supply, and the gain after the step against the low state's S21 from an AC run in the same bench. The gain_step bench applies the tone before the controller's first acting edge, so its figure is the time to the second acting edge. A tone that arrives while the controller acts is stepped at the second rising edge at which OVER is read, so its step time depends on its phase against CLK and on the corner, and can be longer.
+In the gain_step bench the whole extracted amplifier with the drawn coils and the controller acting through d_cosim receives a -20 dBm tone from 400 ns, and the bench reads the time from the tone's start until the switch gate passes half supply, then the gain after the step against the low state's S21 from an AC run in the same bench. The gain_step bench applies the tone before the controller's first acting edge, so its figure is the time to the second acting edge. A tone that arrives while the controller acts is stepped at the second rising edge at which OVER is read, so its step time depends on its phase against CLK and on the corner, and can be longer.
 
 In that run the function bench took 422 s at tt, gain_step 504 s, recovery 237 s, threshold 155 s, closed_loop 556 s and two_tone 351 s, with the benches of all corners side by side on 8 cores.
 
